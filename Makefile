@@ -1,0 +1,26 @@
+PYTHON ?= python3
+KITS := sky130
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all install build schematics signoff test clean
+
+all: install build signoff
+
+install:
+	@$(PYTHON) -c "import klayout.db, gdstk, numpy, scipy, optuna, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e .
+
+build: install
+	@for kit in $(KITS); do $(PYTHON) -m ravic.build $$kit || exit 1; done
+
+schematics: install
+	@for kit in $(KITS); do $(PYTHON) -m ravic.build $$kit --schematic-only || exit 1; done
+
+signoff: build
+	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: install
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

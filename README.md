@@ -1,0 +1,35 @@
+# RAVIC
+
+RAVIC is the pixel electronics of a time-gated SPAD imager row: a gated analog counter pixel, the segment and row drivers that carry the gate edges along a 15 mm row, and a trim SRAM. One Python generator, the package `ravic`, draws every cell from a kit description and a sizing file, on SKY130 and later on SG13G2. The design is described in doc/ and in the project's architecture notes, and doc/design_review.rst keeps the review table.
+
+The first block is the charge-transfer counter (`charge_counter`) on SKY130.
+
+## Two commands
+
+    make        # installs what is missing, builds every layout and netlist into build/, runs signoff on every configuration
+    make test   # runs the tests (pytest)
+
+`make build` builds without signoff, and `make schematics` writes only the schematic netlists.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts parasitics and runs the benches in benches/ on the extracted netlists at the corners of the locked limits in signoff/*.limits.toml. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` means that something failed that is not listed.
+- ngspice, Magic, netgen and KLayout, with the SKY130 process kit under $PDK_ROOT (/opt/pdk).
+- Python 3.11 with klayout, gdstk, numpy, scipy, optuna and pytest (pyproject.toml). Every package named there is served by PyPI, so none is replaced.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ravic/kits | one module per kit: layers, drawing rules, device names, supply and swing |
+| ravic/layout | primitives: transistor with fingers, via stack, guard ring, routed strap, MIM unit and array |
+| ravic/cells | the cells, drawn from the primitives and the sizing file |
+| ravic/sizing | the batch ngspice runner and the sizing studies |
+| circuits | hand-written SPICE subcircuits, sizes filled in from sizing/ |
+| sizing | sizing files, one per kit |
+| benches | ngspice decks and their post-processing scripts |
+| signoff | configurations, locked limits and the pending list |
+| doc | datasheets, studies and the design review table |
+| tests | pytest, with tests/cases, tests/fixtures and tests/faults |
+
+The locked files in signoff/ are copies of the project's limits and are never edited. signoff/pending lists every row of the specification that is not met or not built yet, with its reason, and CI prints it.
