@@ -1,0 +1,1 @@
+"""Cells of the pixel, each drawn by a draw(kit, sizes) function."""

@@ -1,0 +1,5 @@
+"""Layout primitives drawn from a kit description."""
+
+
+class LayoutError(ValueError):
+    pass
