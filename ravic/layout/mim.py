@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import gdstk
 
 from ravic.layout import LayoutError
-from ravic.layout.strap import resolve_kit, rule, rule_nm, strap_path, to_grid
+from ravic.layout.strap import kit_of, rule, rule_nm, strap_path, to_grid
 
 DUMMY = "D"
 
@@ -31,7 +31,7 @@ class UnitGeometry:
 
 
 def unit_geometry(kit, w, l, what="MIM unit"):
-    kit = resolve_kit(kit)
+    kit = kit_of(kit)
     w_nm = to_grid(kit, w, f"{what} w")
     l_nm = to_grid(kit, l, f"{what} l")
 
@@ -104,7 +104,7 @@ def mim_unit(kit, w, l, name=None):
 
     The model's capacitance is ca (w + dw)(l + dw) with these w and l.
     """
-    kit = resolve_kit(kit)
+    kit = kit_of(kit)
     geometry = unit_geometry(kit, w, l)
     return _unit_cell(kit, geometry, name or f"mim_unit_{geometry.w}x{geometry.l}")
 
@@ -257,7 +257,7 @@ def mim_array(kit, pattern, units, name="mim_array"):
     beside the columns and a spine along the top (the capacitor with more
     units) or the bottom edge, which is its terminal.
     """
-    kit = resolve_kit(kit)
+    kit = kit_of(kit)
     if not isinstance(name, str) or not name:
         raise LayoutError(f"array name {name!r} is not a non-empty string")
     rows = _check_pattern(pattern)

@@ -2,8 +2,7 @@
 
 import gdstk
 
-from ravic import kits
-from ravic.layout import LayoutError
+from ravic.layout import LayoutError, kit_of, rule_um
 
 # minimum width rule of each routing metal
 WIDTH_RULES = {
@@ -16,25 +15,7 @@ WIDTH_RULES = {
 }
 
 
-def resolve_kit(kit):
-    """Return the kit module for a module or a kit name."""
-    if isinstance(kit, str):
-        try:
-            return kits.get(kit)
-        except kits.KitError as error:
-            raise LayoutError(str(error)) from None
-    if getattr(kit, "NAME", None) not in kits.KITS:
-        raise LayoutError(f"unknown kit {kit!r}; known kits: {', '.join(kits.KITS)}")
-    return kit
-
-
-def rule(kit, name):
-    """Value of a drawing rule in um, from the kit's MIM_RULES or RULES."""
-    for table in ("MIM_RULES", "RULES"):
-        values = getattr(kit, table, {})
-        if name in values:
-            return values[name]
-    raise LayoutError(f"kit {kit.NAME} has no rule {name}")
+rule = rule_um
 
 
 def rule_nm(kit, name):
@@ -63,7 +44,7 @@ def layer_of(kit, layer):
 
 def strap_path(kit, layer, points, width, ends="extended"):
     """A checked gdstk.FlexPath along Manhattan points, in um."""
-    kit = resolve_kit(kit)
+    kit = kit_of(kit)
     number, datatype = layer_of(kit, layer)
 
     width_nm = to_grid(kit, width, "strap width")

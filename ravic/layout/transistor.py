@@ -5,8 +5,7 @@ import functools
 
 import klayout.db as db
 
-from ravic import kits
-from ravic.layout import LayoutError
+from ravic.layout import LayoutError, kit_of, rule_um
 
 KINDS = ("nfet", "pfet")
 GATE_SIDES = ("top", "bottom")
@@ -15,36 +14,14 @@ BODY_SIDES = ("left", "right", "top", "bottom", None)
 
 # shared by the klayout.db primitives
 
-def kit_of(kit):
-    """The kit module for a kit or its name; an unknown kit is a LayoutError."""
-    name = kit if isinstance(kit, str) else getattr(kit, "NAME", None)
-    try:
-        module = kits.get(name)
-    except kits.KitError as error:
-        raise LayoutError(str(error)) from None
-    if not hasattr(module, "RULES"):
-        raise LayoutError(f"kit {name} has no drawing rules")
-    return module
-
-
-def _table(kit):
-    return dict(getattr(kit, "MIM_RULES", {})) | kit.RULES
-
-
 def rule(kit, name):
-    """A length rule of the kit in nm, from RULES or, for the upper metals, MIM_RULES."""
-    table = _table(kit)
-    if name not in table:
-        raise LayoutError(f"kit {kit.NAME} has no rule {name}")
-    return round(table[name] * 1000)
+    """A length rule of the kit in nm."""
+    return round(rule_um(kit, name) * 1000)
 
 
 def area(kit, name):
     """An area rule of the kit in nm2."""
-    table = _table(kit)
-    if name not in table:
-        raise LayoutError(f"kit {kit.NAME} has no rule {name}")
-    return round(table[name] * 1e6)
+    return round(rule_um(kit, name) * 1e6)
 
 
 def nm(kit, value, what, least=None, least_rule=None):
