@@ -1,0 +1,404 @@
+* counter: charge_counter step, staircase and headroom (short form)
+.include $ROOT/build/sky130/counter_params.sp
+.include $ROOT/benches/counter_stimulus.sp
+
+Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter
+
+* levels the control script reads from nodes
+Vpar_swing par_swing 0 {swing}
+Vpar_lo par_lo 0 {v_gain_lo}
+Vpar_hi par_hi 0 {v_gain_hi}
+Vpar_tx par_tx 0 {tx_ns}
+Bpar_temp par_temp 0 v=temper
+
+* every run starts from INT and CASN set here
+.param int_start={vdd} casn_start={v_cas - 0.6}
+.ic v(xdut.int)={int_start} v(xdut.casn)={casn_start}
+
+* A fine step is 1 mV on INT (40 aC on C_INT) and must be resolved to 10 uV.
+* The default chgtol (10 fC) and reltol (1e-3 of 1.3 V) are far coarser than
+* that, so charge, current and voltage tolerances are tightened and the time
+* step is capped at 20 ps. A 1.7 mV count at tt came out within 1 uV of a run
+* with all four tolerances ten times tighter and a 10 ps cap.
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18
+
+* keep the log to the lines counter_post.py reads
+.options noinit
+
+.control
+set num_threads=1
+
+* state, made before the first analysis so that it lives in the constants plot
+let supply = 0
+let swing = 0
+let v_lo = 0
+let v_hi = 0
+let temp_c = 0
+let cycle = 0
+let t_measure = 0
+let t_headroom = 0
+let mid = 0
+
+let targets = vector(4)
+let targets[0] = 10
+let targets[1] = 30
+let targets[2] = 100
+let targets[3] = 1000
+let cal_vg = vector(4)
+let cal_step = vector(4)
+let cal_casn = vector(4)
+let cal_ok = vector(4)*0
+
+let px = vector(48)*0
+let py = vector(48)*0
+let pc = vector(48)*0
+let npoints = 0
+
+let vg = 0
+let int_ic = 0
+let casn_ic = 0
+let warm = 1
+let t_a = 0
+let t_b = 0
+let t_c = 0
+let t_h = 0
+let r_start = 0
+let r_step = 0
+let r_casn = 0
+let h_casn = 0
+let h_inc = 0
+let h_int = 0
+
+let lo_step = 0
+let lo_casn = 0
+let hi_step = 0
+let hi_casn = 0
+
+let stage = 0
+let job = 0
+let done = 0
+let k = 0
+let t = 0
+let iteration = 0
+let ystar = 0
+let y = 0
+let best = 0
+let xa = 0
+let ya = 0
+let xb = 0
+let yb = 0
+let have_a = 0
+let have_b = 0
+let x_min = -0.1
+let x_max = 0
+
+let setting = 0
+let level = 0
+let order = vector(11)
+let order[0] = 5
+let order[1] = 4
+let order[2] = 3
+let order[3] = 2
+let order[4] = 1
+let order[5] = 0
+let order[6] = 6
+let order[7] = 7
+let order[8] = 8
+let order[9] = 9
+let order[10] = 10
+let set_vg = vector(5)
+let set_step = vector(5)
+let set_casn = vector(5)
+let set_ok = vector(5)*0
+
+* Warm-up counts before a measured count. CASN keeps charge from one cycle to
+* the next, and at the fine settings one warm-up count left the step 4 % low;
+* with three the staircase matched a full count through the swing within 3 uV.
+let set_warm = vector(5)
+let set_warm[0] = 1
+let set_warm[1] = 1
+let set_warm[2] = 3
+let set_warm[3] = 3
+let set_warm[4] = 2
+let mid_casn = 0
+let chain_last = 0
+let chain_prev = 0
+let skip = 0
+let x1 = 0
+let y1 = 0
+let x2 = 0
+let y2 = 0
+let target_n = 0
+let r_step_uv = 0
+
+* bench levels
+op
+let supply = v(vdd)
+let swing = v(par_swing)
+let v_lo = v(par_lo)
+let v_hi = v(par_hi)
+let temp_c = v(par_temp)
+let cycle = (5 + v(par_tx))*1e-9
+let t_measure = 1e-9
+let t_headroom = (4.8 + v(par_tx))*1e-9
+let mid = supply - swing/2
+let x_max = supply - 0.2
+let casn_ic = v(v_cas) - 0.6
+destroy all
+echo "counter_corner $&temp_c $&supply $&swing"
+
+* measured values go to counter_meas.txt so that run.log carries no raw
+* "name = value" lines
+
+* One run: INT and CASN start from int_ic and casn_ic, warm counts settle CASN,
+* and the next count is measured from t_a to t_b at the same phase of the cycle.
+while done = 0
+
+  * pick the run
+  if stage = 0
+    let warm = 4
+    if job = 0
+      let vg = v_lo
+      let int_ic = mid + 4.5*swing/10
+    else
+      let vg = v_hi
+      let int_ic = mid + 4.5*swing/1000
+    end
+  end
+  if stage = 1
+    let ystar = ln(swing/targets[t])
+    let warm = 3
+    let int_ic = mid + (warm + 0.5)*swing/targets[t]
+
+    * bracket: the highest V_GAIN whose step is above the target and the
+    * lowest above that whose step is below (the step falls with V_GAIN)
+    let have_a = 0
+    let have_b = 0
+    let k = 0
+    while k < npoints
+      if py[k] > ystar
+        if have_a = 0 | px[k] > xa
+          let xa = px[k]
+          let ya = py[k]
+          let have_a = 1
+        end
+      end
+      let k = k + 1
+    end
+    let k = 0
+    while k < npoints
+      if py[k] <= ystar & (have_a = 0 | px[k] > xa)
+        if have_b = 0 | px[k] < xb
+          let xb = px[k]
+          let yb = py[k]
+          let have_b = 1
+        end
+      end
+      let k = k + 1
+    end
+
+    * secant through the last two trials, kept inside the bracket
+    let x1 = px[npoints - 2]
+    let y1 = py[npoints - 2]
+    let x2 = px[npoints - 1]
+    let y2 = py[npoints - 1]
+    if iteration = 0 & have_a = 1 & have_b = 1
+      let x1 = xa
+      let y1 = ya
+      let x2 = xb
+      let y2 = yb
+    end
+    let vg = x2
+    if y2 <> y1
+      let vg = x1 + (ystar - y1)*(x2 - x1)/(y2 - y1)
+    end
+    if have_a = 1 & have_b = 1
+      if vg <= xa | vg >= xb
+        let vg = (xa + xb)/2
+      end
+    end
+    if vg < x_min
+      let vg = x_min
+    end
+    if vg > x_max
+      let vg = x_max
+    end
+
+    * CASN starts where it ended in the trial closest in V_GAIN
+    let best = 1e9
+    let k = 0
+    while k < npoints
+      if abs(px[k] - vg) < best
+        let best = abs(px[k] - vg)
+        let casn_ic = pc[k]
+      end
+      let k = k + 1
+    end
+  end
+  if stage = 2
+    let vg = set_vg[setting]
+    let warm = set_warm[setting]
+    if level = 5
+      let warm = 3
+    end
+    let int_ic = supply - level*swing/10 + (warm + level/10)*set_step[setting]
+
+    * CASN from the neighbouring level, extrapolated along the chain
+    if level = 5
+      let casn_ic = set_casn[setting]
+    end
+    if level = 4 | level = 6
+      let casn_ic = mid_casn
+      let chain_last = mid_casn
+    end
+    if level <> 4 & level <> 5 & level <> 6
+      let casn_ic = 2*chain_last - chain_prev
+    end
+  end
+
+  * run and measure
+  alterparam v_gain = $&vg
+  alterparam int_start = $&int_ic
+  alterparam casn_start = $&casn_ic
+  reset
+  let t_a = warm*cycle + t_measure
+  let t_b = t_a + cycle
+  let t_c = (warm + 1)*cycle
+  let t_h = warm*cycle + t_headroom
+  tran 20p $&t_b 0 20p
+  let dint = v(xdut.int) - int_ic
+  meas tran m_a find dint at=$&t_a > counter_meas.txt
+  meas tran m_b find dint at=$&t_b > counter_meas.txt
+  meas tran m_casn find v(xdut.casn) at=$&t_c > counter_meas.txt
+  meas tran m_hcasn find v(xdut.casn) at=$&t_h > counter_meas.txt
+  meas tran m_hinc find v(xdut.inc) at=$&t_h > counter_meas.txt
+  meas tran m_hint find v(xdut.int) at=$&t_h > counter_meas.txt
+  let r_start = int_ic + m_a
+  let r_step = m_a - m_b
+  let y = -21
+  if r_step > 1e-9
+    let y = ln(r_step)
+  end
+  let r_casn = m_casn
+  let h_casn = m_hcasn
+  let h_inc = m_hinc
+  let h_int = m_hint
+  destroy all
+
+  * book the result
+  if stage = 0
+    let px[npoints] = vg
+    let py[npoints] = y
+    let pc[npoints] = r_casn
+    let npoints = npoints + 1
+    let r_step_uv = r_step*1e6
+    echo "counter_trial bracket $&vg $&r_step_uv"
+    if job = 0
+      let lo_step = r_step
+      let lo_casn = r_casn
+      let job = 1
+    else
+      let hi_step = r_step
+      let hi_casn = r_casn
+      let stage = 1
+      let t = 0
+      let iteration = 0
+    end
+    continue
+  end
+  if stage = 1
+    let px[npoints] = vg
+    let py[npoints] = y
+    let pc[npoints] = r_casn
+    let npoints = npoints + 1
+    let iteration = iteration + 1
+    let target_n = targets[t]
+    let r_step_uv = r_step*1e6
+    echo "counter_trial $&target_n $&vg $&r_step_uv"
+    if abs(y - ystar) < 0.01
+      let cal_vg[t] = vg
+      let cal_step[t] = r_step
+      let cal_casn[t] = r_casn
+      let cal_ok[t] = 1
+      let r_step_uv = r_step*1e6
+      echo "counter_cal $&target_n $&vg $&r_step_uv"
+      echo "v_gain_$&target_n = $&vg"
+    end
+    if cal_ok[t] = 1 | iteration >= 8
+      let t = t + 1
+      let iteration = 0
+    end
+    if t = 4
+      let stage = 2
+      let set_vg[0] = v_lo
+      let set_step[0] = lo_step
+      let set_casn[0] = lo_casn
+      let set_ok[0] = 1
+      let set_vg[1] = cal_vg[0]
+      let set_step[1] = cal_step[0]
+      let set_casn[1] = cal_casn[0]
+      let set_ok[1] = cal_ok[0]
+      let set_vg[2] = cal_vg[2]
+      let set_step[2] = cal_step[2]
+      let set_casn[2] = cal_casn[2]
+      let set_ok[2] = cal_ok[2]
+      let set_vg[3] = cal_vg[3]
+      let set_step[3] = cal_step[3]
+      let set_casn[3] = cal_casn[3]
+      let set_ok[3] = cal_ok[3]
+      let set_vg[4] = v_hi
+      let set_step[4] = hi_step
+      let set_casn[4] = hi_casn
+      let set_ok[4] = 1
+      let setting = 0
+      let job = 0
+      let level = order[0]
+    end
+    continue
+  end
+
+  * stage 2: one level of a staircase
+  if setting = 0
+    set name = lo
+  end
+  if setting = 1
+    set name = 10
+  end
+  if setting = 2
+    set name = 100
+  end
+  if setting = 3
+    set name = 1000
+  end
+  if setting = 4
+    set name = hi
+  end
+  let r_step_uv = r_step*1e6
+  echo "counter_level $name $&level $&vg $&r_start $&r_step_uv $&h_casn $&h_inc $&h_int"
+  let chain_prev = chain_last
+  let chain_last = r_casn
+  if level = 5
+    let mid_casn = r_casn
+  end
+  let job = job + 1
+  if job = 11
+    let job = 0
+    let setting = setting + 1
+    let skip = 1
+    while skip = 1
+      let skip = 0
+      if setting < 5
+        if set_ok[setting] = 0
+          let setting = setting + 1
+          let skip = 1
+        end
+      end
+    end
+    if setting = 5
+      let done = 1
+    end
+  end
+  let level = order[job]
+end
+.endc
+.end

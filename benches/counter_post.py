@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Counter figures from the raw lines that benches/counter.sp leaves in run.log."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# datasheet C_INC/C_INT; a constant of the bench so that a wrong C_INT shows in eq3
+RATIO = 0.4
+SETTINGS = ("lo", "10", "100", "1000", "hi")
+LEVELS = 11
+BOLTZMANN_EV = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+
+class PostError(ValueError):
+    pass
+
+
+@dataclass
+class Level:
+    v_gain: float
+    start: float
+    step: float
+    casn: float
+    inc: float
+    int: float
+
+    @property
+    def middle(self):
+        return self.start - self.step / 2
+
+
+@dataclass
+class Run:
+    temp: float
+    supply: float
+    swing: float
+    calibrated: dict
+    levels: dict
+
+    @property
+    def top(self):
+        return self.supply
+
+    @property
+    def bottom(self):
+        return self.supply - self.swing
+
+
+def _numbers(fields, count, line):
+    if len(fields) != count:
+        raise PostError(f"garbled line: {line!r}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise PostError(f"garbled line: {line!r}") from None
+    if not all(np.isfinite(values)):
+        raise PostError(f"garbled line: {line!r}")
+    return values
+
+
+def parse(text):
+    corner = None
+    calibrated = {}
+    levels = {name: {} for name in SETTINGS}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("counter_"):
+            continue
+        kind, rest = fields[0], fields[1:]
+
+        if kind == "counter_corner":
+            if corner is not None:
+                raise PostError("counter_corner printed twice")
+            corner = _numbers(rest, 3, line)
+        elif kind == "counter_cal":
+            target, v_gain, step_uv = _numbers(rest, 3, line)
+            if target in calibrated:
+                raise PostError(f"setting {target:g} calibrated twice")
+            calibrated[target] = (v_gain, step_uv * 1e-6)
+        elif kind == "counter_level":
+            if not rest or rest[0] not in levels:
+                raise PostError(f"garbled line: {line!r}")
+            index, v_gain, start, step_uv, casn, inc, int_ = _numbers(rest[1:], 7, line)
+            if index != int(index) or not 0 <= index < LEVELS:
+                raise PostError(f"garbled line: {line!r}")
+            table = levels[rest[0]]
+            if int(index) in table:
+                raise PostError(f"level {int(index)} of setting {rest[0]} printed twice")
+            table[int(index)] = Level(v_gain, start, step_uv * 1e-6, casn, inc, int_)
+        elif kind != "counter_trial":
+            raise PostError(f"garbled line: {line!r}")
+
+    if corner is None:
+        raise PostError("no counter_corner line")
+    temp, supply, swing = corner
+    if swing <= 0:
+        raise PostError(f"swing {swing} is not positive")
+    for name, table in levels.items():
+        missing = [index for index in range(LEVELS) if index not in table]
+        if missing:
+            raise PostError(f"setting {name} lacks levels {missing}")
+    for target in (10, 30):
+        if target not in calibrated:
+            raise PostError(f"the {target}-step setting was not calibrated")
+    return Run(temp, supply, swing, calibrated, levels)
+
+
+def step_profile(levels, top, bottom):
+    """Knots over the swing and the step there; the step is linear between knots."""
+    ordered = sorted(levels.values(), key=lambda level: level.middle)
+    steps = np.array([level.step for level in ordered])
+    if np.any(steps <= 0):
+        raise PostError("a step is not positive, so the staircase never reaches full swing")
+    middles = np.array([level.middle for level in ordered])
+    if np.any(np.diff(middles) <= 0):
+        raise PostError("two levels measured the same INT")
+
+    # Each step is taken at the middle of its count and held flat past the end levels.
+    inside = middles[(middles > bottom) & (middles < top)]
+    knots = np.unique(np.concatenate([[bottom], inside, [top]]))
+    return knots, np.interp(knots, middles, steps)
+
+
+def count_curve(levels, top, bottom):
+    """Counts to fall from top to each knot, exact for a step linear between knots."""
+    knots, steps = step_profile(levels, top, bottom)
+    widths = np.diff(knots)
+    lower, upper = steps[:-1], steps[1:]
+    even = np.abs(upper - lower) <= 1e-12 * lower
+    spread = np.where(even, 1.0, upper - lower)
+    segments = np.where(even, widths / lower, widths * np.log(upper / lower) / spread)
+    counts = np.concatenate([np.cumsum(segments[::-1])[::-1], [0.0]])
+    return knots, steps, counts
+
+
+def steps_to_swing(levels, top, bottom):
+    return float(count_curve(levels, top, bottom)[2][0])
+
+
+def staircase(levels, top, bottom):
+    """INT after each whole count from the top that stays inside the swing."""
+    knots, steps, counts = count_curve(levels, top, bottom)
+    # a count that lands on the bottom within rounding still belongs to the swing
+    whole = np.arange(int(np.floor(counts[0] * (1 + 1e-9))) + 1, dtype=float)
+    segment = np.clip(np.searchsorted(-counts, -whole, side="right") - 1, 0, len(knots) - 2)
+    upper_knot = knots[segment + 1]
+    upper_step = steps[segment + 1]
+    slope = (steps[segment] - steps[segment + 1]) / (knots[segment + 1] - knots[segment])
+    into = np.minimum(whole - counts[segment + 1], counts[segment] - counts[segment + 1])
+    flat = np.abs(slope * into) < 1e-12
+    fall = np.where(flat, upper_step * into,
+                    upper_step * np.expm1(slope * into) / np.where(flat, 1.0, slope))
+    return upper_knot - fall
+
+
+def inl(levels, top, bottom):
+    """Largest distance of the staircase from its least-squares line, in steps."""
+    voltages = staircase(levels, top, bottom)
+    if len(voltages) < 3:
+        raise PostError("fewer than three steps in the swing")
+    counts = np.arange(len(voltages))
+    slope, offset = np.polyfit(counts, voltages, 1)
+    return float(np.max(np.abs(voltages - (offset + slope * counts))) / abs(slope))
+
+
+def eq3_error_pct(calibrated):
+    """Slope of the step against V_GAIN between the 10- and 30-step settings, against RATIO."""
+    v_gain_10, step_10 = calibrated[10]
+    v_gain_30, step_30 = calibrated[30]
+    if v_gain_30 == v_gain_10:
+        raise PostError("the 10-step and 30-step settings have the same V_GAIN")
+    slope = (step_10 - step_30) / (v_gain_30 - v_gain_10)
+    return (slope / RATIO - 1) * 100
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_EV * (temp_c + ZERO_CELSIUS)
+
+
+def figures(run):
+    found = {}
+    found["steps_coarse"] = steps_to_swing(run.levels["lo"], run.top, run.bottom)
+    found["steps_fine"] = steps_to_swing(run.levels["hi"], run.top, run.bottom)
+    for name in ("10", "100", "1000"):
+        found[f"inl_{name}"] = inl(run.levels[name], run.top, run.bottom)
+    found["inl_steps"] = max(found["inl_10"], found["inl_100"], found["inl_1000"])
+    found["eq3_error_pct"] = eq3_error_pct(run.calibrated)
+
+    # end of a 10-step transfer that finishes at the bottom of the swing
+    bottom = run.levels["10"][LEVELS - 1]
+    unit = thermal_voltage(run.temp)
+    for name, volts in (("mtx", bottom.casn - bottom.inc), ("cas", bottom.int - bottom.casn)):
+        found[f"headroom_{name}_mv"] = volts * 1e3
+        found[f"headroom_{name}_ut"] = volts / unit
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("counter_post: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        print(f"counter_post: {error}", file=sys.stderr)
+        return 1
+    try:
+        found = figures(parse(text))
+    except PostError as error:
+        print(f"counter_post: {log}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
