@@ -35,8 +35,7 @@ let v_lo = 0
 let v_hi = 0
 let temp_c = 0
 let cycle = 0
-let t_measure = 0
-let t_headroom = 0
+let t_phase = 0
 let mid = 0
 
 let targets = vector(4)
@@ -58,13 +57,23 @@ let vg = 0
 let int_ic = 0
 let casn_ic = 0
 let warm = 1
+let t_0 = 0
 let t_a = 0
 let t_b = 0
 let t_c = 0
-let t_h = 0
 let r_start = 0
 let r_step = 0
 let r_casn = 0
+let s_1 = 0
+let s_2 = 0
+let f_1 = 0
+let f_2 = 0
+let ratio = 0
+let settling = 0
+let correction = 0
+let t_1 = 0
+let retry = 0
+let r_correction_uv = 0
 let h_casn = 0
 let h_inc = 0
 let h_int = 0
@@ -111,18 +120,15 @@ let set_step = vector(5)
 let set_casn = vector(5)
 let set_ok = vector(5)*0
 
-* Warm-up counts before a measured count. CASN keeps charge from one cycle to
-* the next, and at the fine settings one warm-up count left the step 4 % low;
-* with three the staircase matched a full count through the swing within 3 uV.
+* warm-up counts before the measured one
 let set_warm = vector(5)
 let set_warm[0] = 1
 let set_warm[1] = 1
-let set_warm[2] = 3
+let set_warm[2] = 2
 let set_warm[3] = 3
-let set_warm[4] = 2
+let set_warm[4] = 3
 let mid_casn = 0
 let chain_last = 0
-let chain_prev = 0
 let skip = 0
 let x1 = 0
 let y1 = 0
@@ -139,8 +145,11 @@ let v_lo = v(par_lo)
 let v_hi = v(par_hi)
 let temp_c = v(par_temp)
 let cycle = (5 + v(par_tx))*1e-9
-let t_measure = 1e-9
-let t_headroom = (4.8 + v(par_tx))*1e-9
+
+* INT is sampled at the end of each transfer. At 1 ns into the cycle INC is
+* still precharging at slow_hot (1.35 V), and the extracted INC has 1.4 fF of
+* wiring to INT, so a sample there follows INC's edge.
+let t_phase = (4.8 + v(par_tx))*1e-9
 let mid = supply - swing/2
 let x_max = supply - 0.2
 let casn_ic = v(v_cas) - 0.6
@@ -156,19 +165,19 @@ while done = 0
 
   * pick the run
   if stage = 0
-    let warm = 4
+    let warm = 2
     if job = 0
       let vg = v_lo
-      let int_ic = mid + 4.5*swing/10
+      let int_ic = mid + 3.5*swing/10
     else
       let vg = v_hi
-      let int_ic = mid + 4.5*swing/1000
+      let int_ic = mid + 3.5*swing/1000
     end
   end
   if stage = 1
     let ystar = ln(swing/targets[t])
-    let warm = 3
-    let int_ic = mid + (warm + 0.5)*swing/targets[t]
+    let warm = 2
+    let int_ic = mid + (warm + 1.5)*swing/targets[t]
 
     * bracket: the highest V_GAIN whose step is above the target and the
     * lowest above that whose step is below (the step falls with V_GAIN)
@@ -225,34 +234,45 @@ while done = 0
     end
 
     * CASN starts where it ended in the trial closest in V_GAIN
-    let best = 1e9
-    let k = 0
-    while k < npoints
-      if abs(px[k] - vg) < best
-        let best = abs(px[k] - vg)
-        let casn_ic = pc[k]
+    if retry = 0
+      let best = 1e9
+      let k = 0
+      while k < npoints
+        if abs(px[k] - vg) < best
+          let best = abs(px[k] - vg)
+          let casn_ic = pc[k]
+        end
+        let k = k + 1
       end
-      let k = k + 1
     end
   end
   if stage = 2
     let vg = set_vg[setting]
     let warm = set_warm[setting]
     if level = 5
-      let warm = 3
+      let warm = 2
     end
-    let int_ic = supply - level*swing/10 + (warm + level/10)*set_step[setting]
+    let int_ic = supply - level*swing/10 + (warm + 1 + level/10)*set_step[setting]
 
-    * CASN from the neighbouring level, extrapolated along the chain
-    if level = 5
-      let casn_ic = set_casn[setting]
+    * CASN from where the neighbouring level left it
+    if retry = 0
+      if level = 5
+        let casn_ic = set_casn[setting]
+      end
+      if level = 4 | level = 6
+        let casn_ic = mid_casn
+      end
+      if level <> 4 & level <> 5 & level <> 6
+        let casn_ic = chain_last
+      end
     end
-    if level = 4 | level = 6
-      let casn_ic = mid_casn
-      let chain_last = mid_casn
-    end
-    if level <> 4 & level <> 5 & level <> 6
-      let casn_ic = 2*chain_last - chain_prev
+
+    * Where the step is small CASN settles from above over many counts, and
+    * near the bottom of the swing a CASN carried down from the level above
+    * sits over INT and runs back into it. Below INT the cascode refills it
+    * within a count, so CASN never starts above 50 mV under the level.
+    if casn_ic > supply - level*swing/10 - 0.05
+      let casn_ic = supply - level*swing/10 - 0.05
     end
   end
 
@@ -261,29 +281,74 @@ while done = 0
   alterparam int_start = $&int_ic
   alterparam casn_start = $&casn_ic
   reset
-  let t_a = warm*cycle + t_measure
+  let t_0 = (warm - 1)*cycle + t_phase
+  let t_a = t_0 + cycle
   let t_b = t_a + cycle
+  let t_1 = cycle
   let t_c = (warm + 1)*cycle
-  let t_h = warm*cycle + t_headroom
   tran 20p $&t_b 0 20p
   let dint = v(xdut.int) - int_ic
+  meas tran m_0 find dint at=$&t_0 > counter_meas.txt
   meas tran m_a find dint at=$&t_a > counter_meas.txt
   meas tran m_b find dint at=$&t_b > counter_meas.txt
+  meas tran m_c0 find v(xdut.casn) at=$&t_0 > counter_meas.txt
+  meas tran m_ca find v(xdut.casn) at=$&t_a > counter_meas.txt
+  meas tran m_c1 find v(xdut.casn) at=$&t_1 > counter_meas.txt
   meas tran m_casn find v(xdut.casn) at=$&t_c > counter_meas.txt
-  meas tran m_hcasn find v(xdut.casn) at=$&t_h > counter_meas.txt
-  meas tran m_hinc find v(xdut.inc) at=$&t_h > counter_meas.txt
-  meas tran m_hint find v(xdut.int) at=$&t_h > counter_meas.txt
+  meas tran m_hcasn find v(xdut.casn) at=$&t_b > counter_meas.txt
+  meas tran m_hinc find v(xdut.inc) at=$&t_b > counter_meas.txt
+  meas tran m_hint find v(xdut.int) at=$&t_b > counter_meas.txt
+
+  * CASN settles over several counts, roughly geometrically, and the step
+  * settles with it. Where CASN still drifts, the rest of the step's approach
+  * is extrapolated with the ratio of CASN's drift in the last two counts.
+  * Near the bottom of the swing the cascode leaves saturation and CASN follows
+  * INT down, which is part of the step and no settling, so there the step is
+  * taken as measured.
+  let s_1 = m_0 - m_a
+  let s_2 = m_a - m_b
+  let f_1 = m_ca - m_c0
+  let f_2 = m_hcasn - m_ca
+  let correction = 0
+  let ratio = 1
+  if abs(f_1) > 1e-6
+    let ratio = f_2/f_1
+  end
+  let settling = 0
+  if abs(f_2) > 1e-4 & ratio > 0.05 & ratio < 0.95 & m_hint - m_hcasn > 0.15
+    let settling = 1
+    let correction = (s_1 - s_2)*ratio/(1 - ratio)
+  end
   let r_start = int_ic + m_a
-  let r_step = m_a - m_b
+  let r_step = s_2 - correction
+  let r_correction_uv = correction*1e6
   let y = -21
   if r_step > 1e-9
     let y = ln(r_step)
   end
-  let r_casn = m_casn
+
+  * The first count after the initial condition misses the Q and INC edges of
+  * a previous cycle and leaves CASN off its settled value. The next run starts
+  * CASN with this run's offset taken out and, where CASN still drifts, moved
+  * on by the drift still to come.
+  let r_casn = casn_ic + m_casn - m_c1
+  if settling = 1
+    let r_casn = r_casn + f_2*ratio/(1 - ratio)
+  end
   let h_casn = m_hcasn
   let h_inc = m_hinc
   let h_int = m_hint
   destroy all
+
+  * again from the CASN this run points to, where CASN was far from settled
+  if retry < 3 & abs(r_correction_uv) > 20
+    let retry = retry + 1
+    let casn_ic = r_casn
+    let f_2 = f_2*1e3
+    echo "counter_retry $&vg $&r_start $&r_correction_uv $&f_2 $&ratio"
+    continue
+  end
+  let retry = 0
 
   * book the result
   if stage = 0
@@ -375,7 +440,7 @@ while done = 0
   end
   let r_step_uv = r_step*1e6
   echo "counter_level $name $&level $&vg $&r_start $&r_step_uv $&h_casn $&h_inc $&h_int"
-  let chain_prev = chain_last
+  echo "counter_drift $name $&level $&r_correction_uv"
   let chain_last = r_casn
   if level = 5
     let mid_casn = r_casn

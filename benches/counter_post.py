@@ -12,6 +12,14 @@ import numpy as np
 RATIO = 0.4
 SETTINGS = ("lo", "10", "100", "1000", "hi")
 LEVELS = 11
+
+# The short form resolves 10 uV, 1 % of a 1 mV step. A step must be several
+# resolutions above zero to be told apart from a step that reverses, and the
+# bench's extrapolation of CASN's settling must stay small enough that its own
+# error stays under the resolution.
+RESOLUTION = 10e-6
+SMALLEST_STEP = 5 * RESOLUTION
+LARGEST_CORRECTION = 5 * RESOLUTION
 BOLTZMANN_EV = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 
@@ -28,6 +36,7 @@ class Level:
     casn: float
     inc: float
     int: float
+    correction: float = None
 
     @property
     def middle(self):
@@ -67,6 +76,7 @@ def parse(text):
     corner = None
     calibrated = {}
     levels = {name: {} for name in SETTINGS}
+    corrections = {}
     for line in text.splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("counter_"):
@@ -92,7 +102,16 @@ def parse(text):
             if int(index) in table:
                 raise PostError(f"level {int(index)} of setting {rest[0]} printed twice")
             table[int(index)] = Level(v_gain, start, step_uv * 1e-6, casn, inc, int_)
-        elif kind != "counter_trial":
+        elif kind == "counter_drift":
+            if not rest or rest[0] not in levels:
+                raise PostError(f"garbled line: {line!r}")
+            index, correction_uv = _numbers(rest[1:], 2, line)
+            if index != int(index) or not 0 <= index < LEVELS:
+                raise PostError(f"garbled line: {line!r}")
+            if (rest[0], int(index)) in corrections:
+                raise PostError(f"drift of level {int(index)} of setting {rest[0]} printed twice")
+            corrections[(rest[0], int(index))] = correction_uv * 1e-6
+        elif kind not in ("counter_trial", "counter_retry"):
             raise PostError(f"garbled line: {line!r}")
 
     if corner is None:
@@ -104,6 +123,13 @@ def parse(text):
         missing = [index for index in range(LEVELS) if index not in table]
         if missing:
             raise PostError(f"setting {name} lacks levels {missing}")
+        for index, level in table.items():
+            if (name, index) not in corrections:
+                raise PostError(f"level {index} of setting {name} has no counter_drift line")
+            level.correction = corrections[(name, index)]
+            if abs(level.correction) > LARGEST_CORRECTION:
+                raise PostError(f"CASN had not settled at level {index} of setting {name}: "
+                                f"{level.correction * 1e6:.1f} uV of the step extrapolated")
     for target in (10, 30):
         if target not in calibrated:
             raise PostError(f"the {target}-step setting was not calibrated")
@@ -116,6 +142,9 @@ def step_profile(levels, top, bottom):
     steps = np.array([level.step for level in ordered])
     if np.any(steps <= 0):
         raise PostError("a step is not positive, so the staircase never reaches full swing")
+    if np.any(steps < SMALLEST_STEP):
+        raise PostError(f"a step of {np.min(steps) * 1e6:.2f} uV is below {SMALLEST_STEP * 1e6:g} uV, "
+                        "too close to the short form's resolution to tell from one that reverses")
     middles = np.array([level.middle for level in ordered])
     if np.any(np.diff(middles) <= 0):
         raise PostError("two levels measured the same INT")

@@ -83,9 +83,28 @@ def test_largest_inl_of_the_three_settings(tmp_path, case, worst):
     assert found["inl_steps"] == found[worst] == max(values)
 
 
+# resolution of the short form
+
+def test_step_just_over_the_smallest(tmp_path):
+    found = figures(tmp_path, "hi_step_over")
+    assert found["steps_fine"] == pytest.approx(1.0 / 50.1e-6, rel=1e-5)
+
+
+def test_extrapolated_settling_just_under_the_limit(tmp_path):
+    # 49.9 uV on one level and -49.9 uV on another
+    assert figures(tmp_path, "drift_under")["steps_fine"] == pytest.approx(2000, abs=1e-3)
+
+
+def test_repeated_runs_are_read_past(tmp_path):
+    assert figures(tmp_path, "with_retries")["steps_fine"] == pytest.approx(2000, abs=1e-3)
+
+
 # inputs that must fail with no figure
 
-@pytest.mark.parametrize("case", ["missing_level", "garbled", "no_cal_30", "negative_step"])
+@pytest.mark.parametrize("case", ["missing_level", "garbled", "no_cal_30", "negative_step",
+                                  "hi_step_under", "hi_small_top", "hi_small_bottom",
+                                  "drift_past_high", "drift_past_low",
+                                  "drift_missing", "drift_garbled", "drift_twice"])
 def test_bad_log_fails_without_figures(tmp_path, case):
     done = run_post(tmp_path, case)
     assert done.returncode != 0
@@ -191,3 +210,76 @@ def test_short_form_resolves_ten_microvolts(tmp_path):
     tight = fine_count(tmp_path / "tight", tighter, "10p")
     assert 200 < tight < 5000
     assert abs(bench - tight) < 10
+
+
+# the short form where the step is small and CASN settles slowly, against a long count
+
+SETTLED_CYCLES = 60
+STEADY_COUNTS = 5
+
+
+def fine_staircase(tmp_path, corner, v_gain):
+    """The short form's staircase at one V_GAIN on the schematic, with the calibration skipped."""
+    build.build_cell("charge_counter", "sky130", tmp_path, layout=False)
+    params = build.write_bench_params("sky130", tmp_path)
+    deck = (ROOT / "benches" / "counter.sp").read_text()
+    deck = deck.replace("$ROOT/build/sky130/counter_params.sp", str(params)).replace("$ROOT", str(ROOT))
+    preset = "\n".join([f"let set_vg[4] = {v_gain}", "let set_step[4] = swing/10000", "let set_casn[4] = casn_ic",
+                        "let set_ok[4] = 1", "let stage = 2", "let setting = 4", "let job = 0",
+                        "let level = order[0]"])
+    deck, count = re.subn(r'^(echo "counter_corner .*)$', lambda match: match.group(1) + "\n" + preset,
+                          deck, flags=re.M)
+    assert count == 1
+    result = runner.run(deck, runner.corners()[corner], tmp_path / "short",
+                        netlists=[tmp_path / "spice" / "charge_counter.spice"])
+    levels = {}
+    for line in result.output.splitlines():
+        fields = line.split()
+        if fields[:2] == ["counter_level", "hi"]:
+            levels[int(fields[2])] = (float(fields[4]), float(fields[5]) * 1e-6)
+    assert sorted(levels) == list(range(11))
+    return params, levels
+
+
+def settled_step(tmp_path, corner, params, v_gain, start):
+    """Mean step of the last counts of a long run of counts from INT at start."""
+    bench = build.read_sizing("sky130")["counter_bench"]
+    cycle = (5 + float(bench["tx_ns"])) * 1e-9
+    phase = (4.8 + float(bench["tx_ns"])) * 1e-9
+    first = SETTLED_CYCLES - STEADY_COUNTS - 1
+    deck = "\n".join([
+        "* counter long count",
+        f".include {params}",
+        f".include {ROOT / 'benches' / 'counter_stimulus.sp'}",
+        "Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter",
+        # CASN from below, where the cascode brings it up within a few tens of counts
+        f".ic v(xdut.int)={start} v(xdut.casn)={{v_cas - 0.65}}",
+        ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18 noinit",
+        ".control",
+        "set num_threads=1",
+        f"alterparam v_gain = {v_gain}",
+        "reset",
+        f"tran 20p {(SETTLED_CYCLES - 1) * cycle + phase:.6g} 0 20p",
+        f"meas tran first find v(xdut.int) at={first * cycle + phase:.6g}",
+        f"meas tran last find v(xdut.int) at={(SETTLED_CYCLES - 1) * cycle + phase:.6g}",
+        f"let settled_step_uv = (first - last)/{STEADY_COUNTS}*1e6",
+        "print settled_step_uv",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    result = runner.run(deck, runner.corners()[corner], tmp_path,
+                        netlists=[Path(params).parent / "spice" / "charge_counter.spice"])
+    return result["settled_step_uv"] * 1e-6
+
+
+def test_short_form_settles_where_the_step_is_small(tmp_path):
+    # 40 mV past the datasheet's top, where the schematic's step is near 100 uV at fast_cold
+    v_gain = float(build.read_sizing("sky130")["counter_bench"]["v_gain_hi"]) + 0.04
+    params, levels = fine_staircase(tmp_path, "fast_cold", v_gain)
+    for level in (5, 2):
+        start, step = levels[level]
+        assert 50e-6 < step < 300e-6
+        settled = settled_step(tmp_path / f"long_{level}", "fast_cold", params, v_gain,
+                               start + (SETTLED_CYCLES - STEADY_COUNTS - 0.5) * step)
+        print(f"level {level}: short form {step * 1e6:.2f} uV, long count {settled * 1e6:.2f} uV")
+        assert abs(step - settled) < 10e-6
