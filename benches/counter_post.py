@@ -220,12 +220,13 @@ def figures(run):
     found["inl_steps"] = max(found["inl_10"], found["inl_100"], found["inl_1000"])
     found["eq3_error_pct"] = eq3_error_pct(run.calibrated)
 
-    # end of a 10-step transfer that finishes at the bottom of the swing
-    bottom = run.levels["10"][LEVELS - 1]
+    # end of a transfer that finishes at the bottom of the swing, 10-step and 1000-step
     unit = thermal_voltage(run.temp)
-    for name, volts in (("mtx", bottom.casn - bottom.inc), ("cas", bottom.int - bottom.casn)):
-        found[f"headroom_{name}_mv"] = volts * 1e3
-        found[f"headroom_{name}_ut"] = volts / unit
+    for setting, suffix in (("10", ""), ("1000", "_fine")):
+        bottom = run.levels[setting][LEVELS - 1]
+        for name, volts in (("mtx", bottom.casn - bottom.inc), ("cas", bottom.int - bottom.casn)):
+            found[f"headroom_{name}{suffix}_mv"] = volts * 1e3
+            found[f"headroom_{name}{suffix}_ut"] = volts / unit
     return found
 
 

@@ -47,6 +47,13 @@ def test_headroom_in_thermal_voltages(tmp_path):
     assert found["headroom_cas_ut"] == pytest.approx(0.150 / UNIT, rel=1e-5)
 
 
+def test_fine_headroom_comes_from_the_1000_step_bottom(tmp_path):
+    found = figures(tmp_path, "constant")
+    assert found["headroom_mtx_fine_mv"] == pytest.approx(200, abs=1e-3)
+    assert found["headroom_cas_fine_mv"] == pytest.approx(120, abs=1e-3)
+    assert found["headroom_cas_fine_ut"] == pytest.approx(0.120 / UNIT, rel=1e-5)
+
+
 def test_halved_c_int_shows_as_double_slope(tmp_path):
     assert figures(tmp_path, "eq3_doubled")["eq3_error_pct"] == pytest.approx(100, abs=1e-3)
 
