@@ -18,7 +18,7 @@ UNIT = 8.617333262e-5 * (125 + 273.15)
 
 def run_post(tmp_path, case, env=None):
     if case is not None:
-        shutil.copy(CASES / f"{case}.log", tmp_path / "run.log")
+        shutil.copy(CASES / f"{case}.txt", tmp_path / "run.log")
     return subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True,
                           text=True, cwd=ROOT, env=env)
 
@@ -132,7 +132,7 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_run_folder_from_signoff_dir(tmp_path):
-    shutil.copy(CASES / "constant.log", tmp_path / "run.log")
+    shutil.copy(CASES / "constant.txt", tmp_path / "run.log")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, cwd=ROOT, env=env)
     assert done.returncode == 0
