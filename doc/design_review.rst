@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had only the statement of work, the plan and the locked limits, and who looked for ordinary operation (O), limits, errors and mode changes (L) and the budgets (B). Every finding below is fixed in the plan. This table records, for each finding, the fix as built and the test or run that covers it. Where the part is not built yet the row says so, and the open item stands in signoff/pending.
+The plan went through one design review before any design work. Its reviewers had only the statement of work, the plan and the locked limits, and they looked for ordinary operation (O), limits, errors and mode changes (L) and the budgets (B). Every finding below is fixed in the plan. This table records, for each finding, the fix as built and the test or run that covers it. Where the part is not built yet the row says so, and the open item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, by reviewers who had only the
      - At slow_hot an empty cycle lifted INT by 1.6 mV at INT = 0.63 V, because TX reached M_TX's gate in every pixel while INC sat at VDD.
      - high
      - TX reaches M_TX only through the transmission gate closed by Q, and M_TX's gate is pulled to VSS by Q_B otherwise. C_INC : C_INT is 2 : 5. V_CAS is set for at least 4 U_T per device. The INT reset PMOS and the SEL gate are drawn long to cut their leakage into INT.
-     - tests/test_counter_empty.py: twenty empty cycles at INT levels through the swing at slow_hot and tt. The photon outside rows at the 1000-step setting are not built yet (photon bench).
+     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest (met, 1.1 uV at most). Right after a burst of counts they are a listed miss (C2). The photon outside rows at the 1000-step setting are not built yet (photon bench).
    * - O2
      - An in-pixel source follower cut off in the lowest 0.17 V of the swing at slow_hot.
      - medium
@@ -82,3 +82,43 @@ The plan was reviewed once before any design work, by reviewers who had only the
      - medium
      - A pulse-set latch or sense-amplifier sampler with a matched delay centred on WIN.
      - Not built yet: photon sampler and the arrival sweep.
+
+Findings from the counter's own characterisation
+-------------------------------------------------
+
+The counter on SKY130 was characterised after the review (doc/counter_sky130.md). The findings below came from those runs. None of them is fixed yet, and each is kept as a failing test case or an open row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At the 1000-step setting a frame loses its first counts. CASN idles near 0.79 V after RST_INT and sits near 0.52 V while counting (tt), so the first five counts draw their charge from CASN and not from INT, and INT even rises in the first three. About four steps are lost, and the long form's INL is 3.97 steps at tt and 3.89 at fast_cold against the 2-step limit.
+     - high
+     - None yet. Candidates are a frame start that runs a few transfers while RST_INT still holds INT, less capacitance and less gate coupling on CASN, and a dummy on CASN driven in antiphase to M_TX's gate.
+     - tests/test_counter_long.py, the top-level and INL comparisons (listed misses).
+   * - C2
+     - At the 1000-step setting the charge of a count reaches INT over many cycles. After a burst of five counts, an empty cycle moves INT by about 1.3 mV, more than a whole step, and twenty empty cycles by about 3 mV, because the cascode refills CASN from INT in weak inversion. The step therefore depends on how the photons are spaced.
+     - high
+     - None yet, same mechanism and candidates as C1.
+     - tests/test_counter_empty.py, the cases after a burst (listed misses).
+   * - C3
+     - At the 1000-step setting at slow_hot, at the bottom of the swing, TX's rising edge lifts CASN above INT, so the cascode has no headroom (the counter bench gives -0.48 U_T). INC sits near V_GAIN = 0.42 V there, which leaves 0.2 V for both devices where the budget needs 0.27 V, and the 10-step setting already needs V_GAIN near 0 V.
+     - medium
+     - None yet. The span of V_GAIN between the two settings must shrink, which needs less charge from the kicks on CASN and INC at the fine end.
+     - Row headroom_cas_fine of signoff/ravic_sky130.toml (open in signoff/pending) and tests/test_counter_headroom.py (listed miss).
+   * - C4
+     - INC carries 5.93 fF of extracted wiring capacitance (3.16 fF to VSS, 1.43 fF to INT, 0.45 fF to GTX) on a drawn C_INC of 18.49 fF, which is 32 %, where the plan asks for under 10 %. The ratio still holds because INT's own wiring is of the same proportion, and eq3 comes out between -2.3 % and +16.3 %.
+     - medium
+     - None yet. Larger units lower the share. A trial extraction with 4 um units on the earlier sizing gave about 12 % and a cell of 20.6 um by 18.2 um.
+     - `signoff extract signoff/ravic_sky130.toml charge_counter`, summed per net. No test guards it yet.
+   * - C5
+     - Equation (3) by hand with V_ex = V_end - V_GAIN misses the simulated 10-step step by +23 % at tt. CNT's falling edge injects charge through the 1 um count switches and leaves INC about 29 mV below V_GAIN, and the refill of CASN after TX adds about 8 mV.
+     - low
+     - None needed for the rows: the differential form of eq3 cancels both and lands at +1.2 %.
+     - tests/test_counter_eq3_hand.py (listed miss).
