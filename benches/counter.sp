@@ -15,12 +15,12 @@ Bpar_temp par_temp 0 v=temper
 .param int_start={vdd} casn_start={v_cas - 0.6}
 .ic v(xdut.int)={int_start} v(xdut.casn)={casn_start}
 
-* A fine step is 1 mV on INT (40 aC on C_INT) and must be resolved to 10 uV.
-* The default chgtol (10 fC) and reltol (1e-3 of 1.3 V) are far coarser than
-* that, so charge, current and voltage tolerances are tightened and the time
-* step is capped at 20 ps. A 1.7 mV count at tt came out within 1 uV of a run
-* with all four tolerances ten times tighter and a 10 ps cap.
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18
+* A fine step is 1 mV on INT (40 aC on C_INT) and must be resolved to 10 uV,
+* so the tolerances are tightened and the time step is capped at 20 ps.
+* reltol=1e-4 with chgtol=1e-18 scattered the 1000-step levels at fast_cold
+* from 998.9 to 1009.3 uV on the schematic. reltol=1e-6 with the default
+* chgtol keeps them within 1.3 uV of the long form, and runs faster.
+.options reltol=1e-6 vntol=1e-7 abstol=1e-13
 
 * keep the log to the lines counter_post.py reads
 .options noinit
@@ -137,6 +137,18 @@ let y2 = 0
 let target_n = 0
 let r_step_uv = 0
 
+* frame start-up, which lasted 6 to 9 counts at the 1000-step setting
+let frame_largest = 24
+let frame_counts = 0
+let frame_phase = 4.7e-9
+let frame_ns = 0
+let t_end = 0
+let frame_count = 0
+let t_count = 0
+let m_count = 0
+let m_last = 0
+let frame_uv = 0
+
 * bench levels
 op
 let supply = v(vdd)
@@ -159,9 +171,71 @@ echo "counter_corner $&temp_c $&supply $&swing"
 * measured values go to counter_meas.txt so that run.log carries no raw
 * "name = value" lines
 
-* One run: INT and CASN start from int_ic and casn_ic, warm counts settle CASN,
-* and the next count is measured from t_a to t_b at the same phase of the cycle.
 while done = 0
+
+  * A frame from its start at the 10-, 100- and 1000-step settings: RST_INT
+  * holds INT at VDD while an operating point finds where CASN idles, then
+  * both are released into a run of counted cycles. INT is sampled 50 ps before
+  * CNT falls, where INC sits at V_GAIN in every counted cycle, the first one
+  * included, so INC's coupling to INT is the same from the top of the frame on.
+  * The run stops two counts past the bottom of the swing or at frame_largest
+  * counts, and counter_post.py cuts it where the steps have settled.
+  if stage = 3
+    if set_ok[setting] = 1
+      if setting = 1
+        set name = 10
+      end
+      if setting = 2
+        set name = 100
+      end
+      if setting = 3
+        set name = 1000
+      end
+      let vg = set_vg[setting]
+      let frame_counts = floor(swing/set_step[setting]) + 3
+      if frame_counts > frame_largest
+        let frame_counts = frame_largest
+      end
+      alterparam v_gain = $&vg
+      reset
+      alter vrst_int dc = $&supply
+      op
+      let int_ic = v(xdut.int)
+      let casn_ic = v(xdut.casn)
+      destroy all
+      alterparam int_start = $&int_ic
+      alterparam casn_start = $&casn_ic
+      reset
+      let t_end = frame_counts*cycle + frame_phase
+      tran 20p $&t_end 0 20p
+
+      * meas keeps about seven digits, so INT is measured from int_ic
+      let dint = v(xdut.int) - int_ic
+      meas tran m_f find dint at=$&frame_phase > counter_meas.txt
+      let m_last = m_f
+      let frame_ns = frame_phase*1e9
+      echo "counter_frame $name $&vg $&casn_ic $&frame_ns $&frame_counts"
+      let frame_count = 1
+      while frame_count <= frame_counts
+        let t_count = frame_count*cycle + frame_phase
+        meas tran m_f find dint at=$&t_count > counter_meas.txt
+        let m_count = m_f
+        let frame_uv = (m_last - m_count)*1e6
+        echo "counter_count $name $&frame_count $&frame_uv"
+        let m_last = m_count
+        let frame_count = frame_count + 1
+      end
+      destroy all
+    end
+    let setting = setting + 1
+    if setting = 4
+      let done = 1
+    end
+    continue
+  end
+
+  * One run: INT and CASN start from int_ic and casn_ic, warm counts settle CASN,
+  * and the next count is measured from t_a to t_b at the same phase of the cycle.
 
   * pick the run
   if stage = 0
@@ -460,7 +534,8 @@ while done = 0
       end
     end
     if setting = 5
-      let done = 1
+      let stage = 3
+      let setting = 1
     end
   end
   let level = order[job]

@@ -11,6 +11,7 @@ import numpy as np
 # datasheet C_INC/C_INT; a constant of the bench so that a wrong C_INT shows in eq3
 RATIO = 0.4
 SETTINGS = ("lo", "10", "100", "1000", "hi")
+FRAMED = ("10", "100", "1000")
 LEVELS = 11
 
 # The short form resolves 10 uV, 1 % of a 1 mV step. A step must be several
@@ -44,12 +45,29 @@ class Level:
 
 
 @dataclass
+class Frame:
+    v_gain: float
+    casn: float
+    phase: float
+    steps: np.ndarray
+
+
+@dataclass
+class StartUp:
+    counts: int
+    voltages: np.ndarray
+    lost: float
+    reached_bottom: bool
+
+
+@dataclass
 class Run:
     temp: float
     supply: float
     swing: float
     calibrated: dict
     levels: dict
+    frames: dict
 
     @property
     def top(self):
@@ -77,6 +95,8 @@ def parse(text):
     calibrated = {}
     levels = {name: {} for name in SETTINGS}
     corrections = {}
+    headers = {}
+    counts = {name: {} for name in FRAMED}
     for line in text.splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("counter_"):
@@ -111,6 +131,24 @@ def parse(text):
             if (rest[0], int(index)) in corrections:
                 raise PostError(f"drift of level {int(index)} of setting {rest[0]} printed twice")
             corrections[(rest[0], int(index))] = correction_uv * 1e-6
+        elif kind == "counter_frame":
+            if not rest or rest[0] not in FRAMED:
+                raise PostError(f"garbled line: {line!r}")
+            v_gain, casn, phase_ns, total = _numbers(rest[1:], 4, line)
+            if total != int(total) or total < 2 or phase_ns < 0:
+                raise PostError(f"garbled line: {line!r}")
+            if rest[0] in headers:
+                raise PostError(f"frame of setting {rest[0]} printed twice")
+            headers[rest[0]] = (v_gain, casn, phase_ns * 1e-9, int(total))
+        elif kind == "counter_count":
+            if not rest or rest[0] not in FRAMED:
+                raise PostError(f"garbled line: {line!r}")
+            index, step_uv = _numbers(rest[1:], 2, line)
+            if index != int(index) or index < 1:
+                raise PostError(f"garbled line: {line!r}")
+            if int(index) in counts[rest[0]]:
+                raise PostError(f"count {int(index)} of the frame of setting {rest[0]} printed twice")
+            counts[rest[0]][int(index)] = step_uv * 1e-6
         elif kind not in ("counter_trial", "counter_retry"):
             raise PostError(f"garbled line: {line!r}")
 
@@ -130,10 +168,19 @@ def parse(text):
             if abs(level.correction) > LARGEST_CORRECTION:
                 raise PostError(f"CASN had not settled at level {index} of setting {name}: "
                                 f"{level.correction * 1e6:.1f} uV of the step extrapolated")
+    frames = {}
+    for name in FRAMED:
+        if name not in headers:
+            raise PostError(f"setting {name} has no frame start")
+        v_gain, casn, phase, total = headers[name]
+        if sorted(counts[name]) != list(range(1, total + 1)):
+            raise PostError(f"the frame of setting {name} should hold counts 1 to {total}, "
+                            f"holds {len(counts[name])}")
+        frames[name] = Frame(v_gain, casn, phase, np.array([counts[name][index] for index in range(1, total + 1)]))
     for target in (10, 30):
         if target not in calibrated:
             raise PostError(f"the {target}-step setting was not calibrated")
-    return Run(temp, supply, swing, calibrated, levels)
+    return Run(temp, supply, swing, calibrated, levels, frames)
 
 
 def step_profile(levels, top, bottom):
@@ -187,14 +234,58 @@ def staircase(levels, top, bottom):
     return upper_knot - fall
 
 
-def inl(levels, top, bottom):
-    """Largest distance of the staircase from its least-squares line, in steps."""
-    voltages = staircase(levels, top, bottom)
+def start_up(levels, frame_steps, top, bottom):
+    """The frame's counts up to where two in a row agree with the settled levels.
+
+    Each count is held against the settled step at its own middle, which near the top is the
+    top level's. A frame that passes the bottom first is a staircase on its own.
+    """
+    knots, profile = step_profile(levels, top, bottom)
+    steps = np.asarray(frame_steps, dtype=float)
+    voltages = top - np.concatenate([[0.0], np.cumsum(steps)])
+    settled = np.interp((voltages[:-1] + voltages[1:]) / 2, knots, profile)
+    agree = np.abs(steps - settled) <= RESOLUTION
+    lost = np.cumsum(settled - steps) / profile[-1]
+    for count in range(len(steps) + 1):
+        if voltages[count] < bottom:
+            return StartUp(count, voltages[:count + 1], float(lost[count - 1]), True)
+        if count + 1 < len(steps) and agree[count] and agree[count + 1]:
+            return StartUp(count, voltages[:count + 1], float(lost[count - 1]) if count else 0.0, False)
+    raise PostError(f"the frame's steps still differ from the settled ones after {len(steps)} counts, "
+                    f"by {(steps[-1] - settled[-1]) * 1e6:+.2f} uV at the last")
+
+
+def frame_staircase(levels, frame_steps, top, bottom):
+    """INT after each whole count of a frame: its start-up, then the settled levels."""
+    begun = start_up(levels, frame_steps, top, bottom)
+    if begun.reached_bottom:
+        # a count that lands on the bottom within rounding still belongs to the swing
+        return begun.voltages[begun.voltages >= bottom - 1e-9 * (top - bottom)]
+    return np.concatenate([begun.voltages[:-1], staircase(levels, begun.voltages[-1], bottom)])
+
+
+def frame_steps_to_swing(levels, frame_steps, top, bottom):
+    """Counts from the top of a frame to the bottom of the swing."""
+    begun = start_up(levels, frame_steps, top, bottom)
+    if begun.reached_bottom:
+        upper, lower = begun.voltages[-2:]
+        return begun.counts - 1 + float((upper - bottom) / (upper - lower))
+    return begun.counts + steps_to_swing(levels, begun.voltages[-1], bottom)
+
+
+def fit_distance(voltages):
+    """Largest distance of a staircase from its least-squares line, in steps."""
     if len(voltages) < 3:
         raise PostError("fewer than three steps in the swing")
     counts = np.arange(len(voltages))
     slope, offset = np.polyfit(counts, voltages, 1)
-    return float(np.max(np.abs(voltages - (offset + slope * counts))) / abs(slope))
+    if slope >= 0:
+        raise PostError("the staircase does not fall")
+    return float(np.max(np.abs(voltages - (offset + slope * counts))) / -slope)
+
+
+def inl(levels, frame_steps, top, bottom):
+    return fit_distance(frame_staircase(levels, frame_steps, top, bottom))
 
 
 def eq3_error_pct(calibrated):
@@ -215,8 +306,8 @@ def figures(run):
     found = {}
     found["steps_coarse"] = steps_to_swing(run.levels["lo"], run.top, run.bottom)
     found["steps_fine"] = steps_to_swing(run.levels["hi"], run.top, run.bottom)
-    for name in ("10", "100", "1000"):
-        found[f"inl_{name}"] = inl(run.levels[name], run.top, run.bottom)
+    for name in FRAMED:
+        found[f"inl_{name}"] = inl(run.levels[name], run.frames[name].steps, run.top, run.bottom)
     found["inl_steps"] = max(found["inl_10"], found["inl_100"], found["inl_1000"])
     found["eq3_error_pct"] = eq3_error_pct(run.calibrated)
 
@@ -227,6 +318,12 @@ def figures(run):
         for name, volts in (("mtx", bottom.casn - bottom.inc), ("cas", bottom.int - bottom.casn)):
             found[f"headroom_{name}{suffix}_mv"] = volts * 1e3
             found[f"headroom_{name}{suffix}_ut"] = volts / unit
+
+    # length of each frame's start-up, and the charge it lost against the settled levels, in steps
+    for name in FRAMED:
+        begun = start_up(run.levels[name], run.frames[name].steps, run.top, run.bottom)
+        found[f"startup_counts_{name}"] = begun.counts
+        found[f"startup_lost_{name}"] = begun.lost
     return found
 
 

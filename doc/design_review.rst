@@ -98,10 +98,10 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
      - Fix
      - Test or run
    * - C1
-     - At the 1000-step setting a frame loses its first counts. CASN idles near 0.79 V after RST_INT and sits near 0.52 V while counting (tt), so the first five counts draw their charge from CASN and not from INT, and INT even rises in the first three. About four steps are lost, and the long form's INL is 3.97 steps at tt and 3.89 at fast_cold against the 2-step limit.
+     - At the 1000-step setting a frame loses its first counts. CASN idles near 0.79 V after RST_INT and sits near 0.52 V while counting (tt), so the first five counts draw their charge from CASN and not from INT, and INT even rises in the first three. Between 3.0 and 4.1 steps are lost, so the INL at that setting is 2.8 to 3.9 steps against the 2-step limit.
      - high
      - None yet. Candidates are a frame start that runs a few transfers while RST_INT still holds INT, less capacitance and less gate coupling on CASN, and a dummy on CASN driven in antiphase to M_TX's gate.
-     - tests/test_counter_long.py, the top-level and INL comparisons (listed misses).
+     - The counter bench counts a frame from RST_INT at each INL setting and joins it to the staircase, so row inl shows it (3.88, 3.79 and 2.83 steps at tt, slow_hot and fast_cold, open in signoff/pending). tests/test_counter_long.py holds the short form to the long form, which counts a whole frame (INL 3.186 against 3.180 at tt).
    * - C2
      - At the 1000-step setting the charge of a count reaches INT over many cycles. After a burst of five counts, an empty cycle moves INT by about 1.3 mV, more than a whole step, and twenty empty cycles by about 3 mV, because the cascode refills CASN from INT in weak inversion. The step therefore depends on how the photons are spaced.
      - high

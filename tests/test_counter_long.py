@@ -22,10 +22,6 @@ COUNTS = 10
 CLAMP = 1e-3
 OVERRUN_STEPS = 12
 
-START_UP = ("miss: the long form starts from a reset frame, where CASN idles near V_CAS - V_T "
-            "and the first counts draw their charge from CASN instead of INT, so the top level's "
-            "steps are short; the short form presets CASN and can't see it")
-
 
 # post-processing
 
@@ -252,67 +248,59 @@ def test_fixed_gain_deck_needs_its_anchors():
 
 @ch.remember
 def long_run(corner_name):
+    """The long form at the short form's 1000-step V_GAIN, sampled at the phase of the short form's frame.
+
+    While CASN falls from its idle level the cascode draws the charge of a count from INT over the
+    whole next cycle, so the start-up's staircase depends on where in the cycle INT is sampled. Both
+    forms are therefore sampled at the same phase, and both count from their first sample.
+    """
     short = ch.cached_short_form(corner_name)
     swing = short.run.swing
     stair, seconds = ch.long_form(short.corner, ch.BUILD / f"long_{corner_name}", short.v_gain(1000),
-                                  overrun=OVERRUN_STEPS * swing / 1000)
+                                  overrun=OVERRUN_STEPS * swing / 1000, phase=short.run.frames["1000"].phase)
+    stair = stair - stair[0] + short.run.top
     print(f"long form at {corner_name}: V_GAIN {short.v_gain(1000):.6g} V, {len(stair) - 1} counts, "
           f"ngspice {seconds:.1f} core-s (short form {short.seconds:.1f} core-s)")
     return short, stair
 
 
-SCATTER = ("miss: at fast_cold the short form's steps scatter by up to 16 uV from level to level "
-           "while the long form's fall smoothly from 998.1 to 995.7 uV")
-
-LEVEL_MISSES = {
-    ("tt", 0): START_UP,
-    ("fast_cold", 0): START_UP,
-    ("fast_cold", 2): SCATTER,
-    ("fast_cold", 8): SCATTER,
-}
+def short_staircase(short):
+    run = short.run
+    return ch.counter_post().frame_staircase(run.levels["1000"], run.frames["1000"].steps, run.top, run.bottom)
 
 
-def level_cases():
-    for corner in ("tt", "fast_cold"):
-        for level in range(ch.LEVELS):
-            reason = LEVEL_MISSES.get((corner, level))
-            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-            yield pytest.param(corner, level, marks=marks, id=f"{corner}-level{level}")
-
-
-@pytest.mark.parametrize("corner, level", list(level_cases()))
+@pytest.mark.parametrize("corner, level", [pytest.param(corner, level, id=f"{corner}-level{level}")
+                                           for corner in ("tt", "fast_cold") for level in range(ch.LEVELS)])
 def test_step_at_each_level(corner, level):
     short, stair = long_run(corner)
     top = short.run.top
     volts = top - level * short.run.swing / (ch.LEVELS - 1)
     long_step = ch.local_step(stair, volts, COUNTS, clamp=CLAMP)
+
+    # the top level's counts are the frame's start-up
     short_step = short.steps("1000")[level]
+    if level == 0:
+        short_step = ch.local_step(short_staircase(short), volts, COUNTS)
     print(f"{corner} level {level} ({volts:.2f} V): long {long_step * 1e6:.2f} uV, "
           f"short {short_step * 1e6:.2f} uV")
     assert abs(long_step - short_step) <= STEP_LIMIT
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=START_UP)),
-    pytest.param("fast_cold", marks=pytest.mark.xfail(strict=True, reason=START_UP)),
-])
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
 def test_inl(corner):
     short, stair = long_run(corner)
-    post = ch.counter_post()
-    short_inl = post.inl(short.run.levels["1000"], short.run.top, short.run.bottom)
+    short_inl = ch.counter_post().fit_distance(short_staircase(short))
     long_inl = ch.inl(stair, short.run.top, short.run.swing, clamp=CLAMP)
     print(f"{corner}: INL long {long_inl:.3f} steps, short {short_inl:.3f} steps")
     assert abs(long_inl - short_inl) <= INL_LIMIT
 
 
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("fast_cold", marks=pytest.mark.xfail(strict=True, reason=SCATTER)),
-])
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
 def test_steps_to_full_swing(corner):
     short, stair = long_run(corner)
-    post = ch.counter_post()
-    short_steps = post.steps_to_swing(short.run.levels["1000"], short.run.top, short.run.bottom)
+    run = short.run
+    short_steps = ch.counter_post().frame_steps_to_swing(run.levels["1000"], run.frames["1000"].steps,
+                                                         run.top, run.bottom)
     long_steps = ch.steps_to_swing(stair, short.run.top, short.run.swing, clamp=CLAMP)
     print(f"{corner}: steps to full swing long {long_steps:.1f}, short {short_steps:.1f}")
     assert abs(ch.relative_error(long_steps, short_steps)) <= SWING_LIMIT
@@ -322,7 +310,7 @@ def test_steps_to_full_swing(corner):
 def cut_down_steps(name):
     """The short form's 1000-step staircase at tt at its calibrated V_GAIN, at bench or tight tolerances."""
     short = ch.cached_short_form("tt")
-    options, max_step = {"bench": (None, None), "tight": ("reltol=1e-6 vntol=1e-7 abstol=1e-13", "5p")}[name]
+    options, max_step = {"bench": (None, None), "tight": ("reltol=1e-7 vntol=1e-8 abstol=1e-14", "5p")}[name]
     deck = ch.fixed_gain_deck(short.deck, short.v_gain(1000), options=options, max_step=max_step)
     result, seconds = ch.timed_run(deck, short.corner, ch.BUILD / f"short_tt_{name}")
     steps = ch.level_steps(result.output, 1000)
@@ -330,8 +318,6 @@ def cut_down_steps(name):
     return steps
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the cut-down deck starts CASN from the bench's first guess and "
-                                        "not from its calibration run, and differs from the full bench by 1.6 uV")
 def test_cut_down_short_form_reproduces_the_bench():
     index, difference = ch.worst_difference(cut_down_steps("bench"), ch.cached_short_form("tt").steps("1000"))
     print(f"cut-down against full bench: {difference * 1e6:+.3f} uV at level {index}")

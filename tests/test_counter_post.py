@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -27,6 +28,16 @@ def figures(tmp_path, case):
     done = run_post(tmp_path, case)
     assert done.returncode == 0, done.stderr
     return runner.figures(done.stdout)
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("counter_post", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load_post()
 
 
 # figures of a clean staircase
@@ -90,6 +101,71 @@ def test_largest_inl_of_the_three_settings(tmp_path, case, worst):
     assert found["inl_steps"] == found[worst] == max(values)
 
 
+# The frame's start-up ahead of the settled staircase. Past the start-up every step is
+# 1 mV, so the joined staircase is known count by count, and its distance from the
+# least-squares line was evaluated in exact fractions.
+
+def test_startup_known_by_hand(tmp_path):
+    # all of count 1 and half of count 2 lost
+    found = figures(tmp_path, "startup_known")
+    assert found["startup_counts_1000"] == 2
+    assert found["startup_lost_1000"] == pytest.approx(1.5, abs=1e-9)
+    assert found["inl_1000"] == pytest.approx(3001999 / 2011998, abs=1e-5)
+    assert found["inl_steps"] == found["inl_1000"]
+    assert found["startup_counts_10"] == found["startup_counts_100"] == 0
+    assert found["inl_10"] == pytest.approx(0, abs=1e-6)
+
+
+def test_startup_inl_just_past_two_steps(tmp_path):
+    # counts 1 and 2 and 15 uV of count 3 lost
+    found = figures(tmp_path, "startup_inl_past")
+    assert found["startup_counts_1000"] == 3
+    assert found["inl_1000"] == pytest.approx(2.002917, abs=1e-5)
+    assert found["inl_steps"] > 2
+
+
+def test_startup_inl_just_under_two_steps(tmp_path):
+    # counts 1 and 2 lost
+    found = figures(tmp_path, "startup_inl_under")
+    assert found["startup_counts_1000"] == 2
+    assert found["inl_1000"] == pytest.approx(1.988095, abs=1e-5)
+    assert found["inl_steps"] < 2
+
+
+def test_frame_past_the_bottom_is_the_whole_staircase(tmp_path):
+    # 10-step frame: half of count 1 lost, then 20 uV over the settled step, so it never settles
+    found = figures(tmp_path, "startup_to_bottom")
+    assert found["inl_10"] == pytest.approx(0.348909, abs=1e-5)
+    assert found["startup_counts_10"] == 11
+    assert found["startup_lost_10"] == pytest.approx(0.498, abs=1e-6)
+
+
+def settled_levels(step=1e-3, top=1.62):
+    return {index: post.Level(0.35, top - index * 0.1, step, 0.5, 0.3, 1.0) for index in range(11)}
+
+
+@pytest.mark.parametrize("offset, counts", [(9.9e-6, 1), (-9.9e-6, 1), (10.1e-6, 3), (-10.1e-6, 3)])
+def test_startup_ends_within_the_resolution(offset, counts):
+    steps = [0, 1e-3 + offset, 1e-3 + offset, 1e-3, 1e-3]
+    assert post.start_up(settled_levels(), steps, 1.62, 0.62).counts == counts
+
+
+def test_startup_needs_two_settled_counts_in_a_row():
+    steps = [0, 1e-3, 0.9e-3, 1e-3, 1e-3]
+    assert post.start_up(settled_levels(), steps, 1.62, 0.62).counts == 3
+
+
+def test_steps_to_swing_of_a_frame():
+    assert post.frame_steps_to_swing(settled_levels(), [0, 0.5e-3, 1e-3, 1e-3], 1.62, 0.62) == pytest.approx(1001.5)
+    steps = [50e-3] + [100.02e-3] * 11
+    assert post.frame_steps_to_swing(settled_levels(0.1), steps, 1.62, 0.62) == pytest.approx(10 + 0.04982 / 0.10002)
+
+
+def test_frame_that_never_settles_fails():
+    with pytest.raises(post.PostError, match="still differ"):
+        post.start_up(settled_levels(), [0, 0.5e-3] + [1.02e-3] * 4, 1.62, 0.62)
+
+
 # resolution of the short form
 
 def test_step_just_over_the_smallest(tmp_path):
@@ -111,7 +187,10 @@ def test_repeated_runs_are_read_past(tmp_path):
 @pytest.mark.parametrize("case", ["missing_level", "garbled", "no_cal_30", "negative_step",
                                   "hi_step_under", "hi_small_top", "hi_small_bottom",
                                   "drift_past_high", "drift_past_low",
-                                  "drift_missing", "drift_garbled", "drift_twice"])
+                                  "drift_missing", "drift_garbled", "drift_twice",
+                                  "frame_missing", "frame_count_missing", "frame_count_garbled",
+                                  "frame_count_twice", "frame_count_beyond", "frame_twice", "frame_garbled",
+                                  "frame_of_lo", "frame_not_settled"])
 def test_bad_log_fails_without_figures(tmp_path, case):
     done = run_post(tmp_path, case)
     assert done.returncode != 0

@@ -20,8 +20,8 @@ BUILD = ROOT / "build" / "characterise"
 SETTINGS = (10, 30, 100, 1000)
 LEVELS = 11
 
-# INT is sampled 1 ns into the cycle, as the short form does, and the transfer's end is
-# taken 0.2 ns before the cycle ends, 50 ps before TX starts to fall.
+# INT is sampled 1 ns into the cycle, and the transfer's end is taken 0.2 ns before the
+# cycle ends, 50 ps before TX starts to fall.
 SAMPLE_PHASE = 1e-9
 END_OF_TRANSFER = 0.2e-9
 BOLTZMANN = 1.380649e-23
@@ -308,15 +308,15 @@ def empty_cycles(corner, folder, v_gain, int_start, counted, cycles):
     return stair, staircase(time, casn, t_cycle, SAMPLE_PHASE), seconds
 
 
-def long_form(corner, folder, v_gain, overrun):
-    """INT at the sample phase of every cycle from VDD until it is `overrun` below the bottom."""
+def long_form(corner, folder, v_gain, overrun, phase=SAMPLE_PHASE):
+    """INT at `phase` of every cycle from VDD until it is `overrun` below the bottom."""
     deck = set_params(read_deck("counter_long.sp"), v_gain=v_gain, overrun=overrun)
     result, seconds = timed_run(deck, corner, folder)
     time, (level,) = read_table(Path(folder) / "int.txt", 1)
     bottom = corner.vdd - bench_params()["swing"]
     if level[-1] > bottom - overrun / 2:
         raise CharacteriseError(f"{folder}: INT ended at {level[-1]:.4f} V, above the bottom {bottom:.4f} V")
-    return staircase(time, level, result["t_cycle"], SAMPLE_PHASE), seconds
+    return staircase(time, level, result["t_cycle"], phase), seconds
 
 
 # waveform files
