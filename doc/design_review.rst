@@ -71,7 +71,7 @@ The plan went through one design review before any design work. Its reviewers ha
      - The bench runs implied by corners, calibration and mismatch came to 92 to 164 core-minutes.
      - high
      - Transients end when measured. Each bench's cost is measured on one core.
-     - doc/counter_sky130.md gives the counter bench's core-seconds per run. The row, photon, spread, pattern and load benches are not built yet, so their costs and the timed two-core `signoff run` are open.
+     - doc/counter_sky130.md gives the counter bench's cost on the extracted netlist, 76 to 98 core-seconds per corner (`taskset -c 0 /usr/bin/time signoff sim signoff/ravic_sky130.toml counter --corner C`). The row, photon, spread, pattern and load benches are not built yet, so their costs and the timed two-core `signoff run` are open.
    * - B4
      - Line delay and threshold compensation move apart by up to 1.8 times between corners, leaving 90 to 140 ps of skew at slow_hot.
      - medium
