@@ -19,7 +19,7 @@ schematics: install
 signoff: build
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: install
+test: build
 	$(PYTHON) -m pytest -q
 
 clean:
