@@ -24,8 +24,6 @@ LEVELS = 11
 # cycle ends, 50 ps before TX starts to fall.
 SAMPLE_PHASE = 1e-9
 END_OF_TRANSFER = 0.2e-9
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 
 class CharacteriseError(ValueError):
@@ -33,7 +31,7 @@ class CharacteriseError(ValueError):
 
 
 def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + 273.15) / CHARGE
+    return counter_post().thermal_voltage(celsius)
 
 
 # deck plumbing
