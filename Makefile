@@ -8,7 +8,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: install build signoff
 
 install:
-	@$(PYTHON) -c "import klayout.db, gdstk, numpy, scipy, optuna, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e .
+	@$(PYTHON) -c "import klayout.db, gdstk, numpy, scipy, optuna, pytest, xdist" 2>/dev/null || $(PYTHON) -m pip install -q -e .
 
 build: install
 	@for kit in $(KITS); do $(PYTHON) -m ravic.build $$kit || exit 1; done
@@ -20,7 +20,7 @@ signoff: build
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: build
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ import argparse
 import functools
 import importlib.util
 import math
+import os
 import re
 import resource
 import sys
@@ -16,7 +17,9 @@ from ravic.sizing import runner
 
 ROOT = runner.ROOT
 SCHEMATIC = ROOT / "build" / "sky130" / "spice" / "charge_counter.spice"
-BUILD = ROOT / "build" / "characterise"
+# One folder per pytest-xdist worker, since two workers may run the same corner at once;
+# outside xdist the runs stay in build/characterise.
+BUILD = ROOT / "build" / "characterise" / os.environ.get("PYTEST_XDIST_WORKER", "")
 SETTINGS = (10, 30, 100, 1000)
 LEVELS = 11
 
