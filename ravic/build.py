@@ -66,7 +66,7 @@ def build_cell(cell, kit_name, out, root=ROOT, layout=True):
     layout.write(str(gds_dir / f"{cell}.gds"))
 
 
-BENCH_PARAMS = ("v_tx", "v_cas", "tx_ns", "v_gain_lo", "v_gain_hi")
+BENCH_PARAMS = ("v_tx", "v_cas", "tx_ns", "v_gain_lo", "v_gain_hi", "prime_cycles")
 
 
 def write_bench_params(kit_name, out, root=ROOT):

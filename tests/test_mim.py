@@ -8,11 +8,13 @@ import pytest
 from ravic import kits
 from ravic.layout import LayoutError
 from ravic.layout.bridge import import_cell
-from ravic.layout.mim import COUNTER_PATTERN, check_centroids, mim_array, mim_unit
+from ravic.layout.mim import COUNTER_PATTERN, check_centroids, check_spacing, mim_array, mim_unit
 
 KIT = kits.get("sky130")
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER_UNITS = {"C": (2.0, 2.0), "T": (2.0, 2.0)}
+# the counter's earlier pattern, C_INC of four units, with no dummies
+FOUR_FIVE = ["TCT", "CTC", "TCT"]
 
 
 def region(cell, layer):
@@ -105,15 +107,15 @@ def test_counter_pattern_matches_sizing():
     check_centroids(COUNTER_PATTERN)
 
 
-def test_counter_pattern_puts_c_int_beside_every_c_inc_unit():
+def test_counter_pattern_gives_every_c_inc_unit_the_same_neighbours():
     rows = COUNTER_PATTERN
     for row, text in enumerate(rows):
         for column, letter in enumerate(text):
             if letter != "C":
                 continue
-            assert 0 < column < len(text) - 1 and row != len(rows) // 2
-            towards_centre = rows[row + (1 if row < len(rows) // 2 else -1)][column]
-            assert (text[column - 1], text[column + 1], towards_centre) == ("T", "T", "T")
+            beside = [rows[row + dy][column + dx] for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                      if 0 <= row + dy < len(rows) and 0 <= column + dx < len(text)]
+            assert beside == ["T"] * 3
 
 
 # array
@@ -132,13 +134,39 @@ def test_array_is_compact_and_uses_upper_layers_only(counter):
 
 def test_array_terminals_lie_on_the_edge(counter):
     assert counter.terminals == {
-        "T": ("met4", (0.0, 8.43, 9.75, 8.73)),
-        "C": ("met4", (3.35, 0.0, 5.875, 0.3)),
-        "bottom": ("met3", (0.0, 0.0, 0.385, 8.73)),
+        "T": ("met4", (2.84, 8.52, 3.14, 8.82)),
+        "C": ("met4", (2.84, 0.0, 3.14, 0.3)),
+        "bottom": ("met3", (0.0, 0.0, 0.43, 8.82)),
     }
-    assert (counter.width, counter.height) == (9.75, 8.73)
+    assert (counter.width, counter.height) == (8.82, 8.82)
     for layer, box in counter.terminals.values():
         assert (kdb.Region(nm(box)) - region(counter.cell, layer)).is_empty()
+
+
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE])
+@pytest.mark.parametrize("edge, side", [("top", 3), ("bottom", 1), ("left", 0), ("right", 2)])
+def test_terminal_leaves_by_the_edge_asked(edge, side, pattern):
+    array = mim_array(KIT, pattern, COUNTER_UNITS, edges={"C": edge, "T": "top" if edge != "top" else "bottom"})
+    box = array.terminals["C"][1]
+    assert box[side] == (0.0 if side < 2 else (array.width if side == 2 else array.height))
+    assert {letter for letter, _ in nets_of(array) if letter} - {"D"} == {"C", "T"}
+
+
+@pytest.mark.parametrize("edge", ["left", "right"])
+def test_capacitor_joins_on_the_side_of_its_exit(edge):
+    array = mim_array(KIT, COUNTER_PATTERN, COUNTER_UNITS, edges={"C": edge, "T": "top"})
+    (shapes,) = [shapes for name, (_, _, shapes) in nets_of(array) if name == "C"]
+    middle = round(array.width / KIT.DBU) // 2
+    assert shapes.bbox().left > middle if edge == "right" else shapes.bbox().right < middle
+
+
+@pytest.mark.parametrize(
+    "edges",
+    [{"C": "middle", "T": "top"}, {"C": "right"}, {"C": "right", "T": "top", "X": "left"}, "right", 5],
+)
+def test_bad_edges_are_refused(edges):
+    with pytest.raises(LayoutError, match="edges must map each capacitor"):
+        mim_array(KIT, COUNTER_PATTERN, COUNTER_UNITS, edges=edges)
 
 
 def test_bottom_terminal_keeps_capm_8_from_capm(counter):
@@ -147,58 +175,131 @@ def test_bottom_terminal_keeps_capm_8_from_capm(counter):
     assert strip.overlapping(region(counter.cell, "capm")).is_empty()
 
 
-def net_letters(array):
-    """Letters of the units under each merged met4 net, dummies included through their via3 ties."""
-    met4 = region(array.cell, "met4")
-    capm = region(array.cell, "capm")
-    ties = region(array.cell, "via3") - capm
+def nets_of(array):
+    """The nets of met4 and capm joined through via3, each as (letter, (tied, letters, met4)).
+
+    letters are those of the net's units and letter the one they share; tied tells whether a
+    via3 off the capm takes the net to the bottom plate.
+    """
+    met4 = list(region(array.cell, "met4").each())
+    capm = list(region(array.cell, "capm").each())
+    parent = list(range(len(met4) + len(capm)))
+
+    def find(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    tied = set()
+    for cut in region(array.cell, "via3").each():
+        (top,) = [index for index, polygon in enumerate(met4) if (kdb.Region(cut) - kdb.Region(polygon)).is_empty()]
+        under = [index for index, polygon in enumerate(capm) if (kdb.Region(cut) - kdb.Region(polygon)).is_empty()]
+        if under:
+            parent[find(len(met4) + under[0])] = find(top)
+        else:
+            tied.add(top)
+    groups = {}
+    for index in range(len(parent)):
+        groups.setdefault(find(index), []).append(index)
     nets = []
-    for polygon in met4.each():
-        piece = kdb.Region(polygon)
-        letters = sorted(letter_of(array, unit.bbox()) for unit in capm.interacting(piece).each())
-        nets.append((letters, not ties.interacting(piece).is_empty(), piece))
+    for members in groups.values():
+        letters = sorted(letter_of(array, capm[index - len(met4)].bbox()) for index in members if index >= len(met4))
+        shapes = kdb.Region([met4[index] for index in members if index < len(met4)])
+        letter = letters[0] if len(set(letters)) == 1 else None
+        nets.append((letter, (bool(tied & set(members)), letters, shapes)))
     return nets
 
 
-def test_each_capacitor_is_one_met4_net_to_its_terminal(counter):
-    nets = net_letters(counter)
-    for letter, count in (("C", 2), ("T", 5)):
-        own = [(letters, tie, piece) for letters, tie, piece in nets if letter in letters]
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE])
+@pytest.mark.parametrize("edges", [None, {"C": "right", "T": "top"}])
+def test_each_capacitor_is_one_net_to_its_terminal(pattern, edges):
+    array = mim_array(KIT, pattern, COUNTER_UNITS, edges=edges)
+    nets = nets_of(array)
+    for letter in "CT":
+        own = [details for name, details in nets if name == letter]
         assert len(own) == 1
-        letters, tie, piece = own[0]
-        assert letters == [letter] * count
+        tie, letters, shapes = own[0]
+        assert letters == [letter] * "".join(pattern).count(letter)
         assert not tie
-        assert (kdb.Region(nm(counter.terminals[letter][1])) - piece).is_empty()
+        assert (kdb.Region(nm(array.terminals[letter][1])) - shapes).is_empty()
+    assert all(name is not None for name, _ in nets)
 
 
-def test_dummies_tie_to_the_bottom_plate(counter):
-    dummies = [(letters, tie) for letters, tie, _ in net_letters(counter) if "D" in letters]
-    assert sorted(letters for letters, _ in dummies) == [["D"], ["D"]]
-    assert all(tie for _, tie in dummies)
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE])
+def test_top_plates_are_contacted_at_their_corners_only(pattern):
+    array = mim_array(KIT, pattern, COUNTER_UNITS)
+    met4 = region(array.cell, "met4")
+    for unit in region(array.cell, "capm").each():
+        if letter_of(array, unit.bbox()) == "D":
+            continue
+        over = met4 & kdb.Region(unit)
+        assert over.area() < 0.1 * unit.area()
+        corners = [kdb.Point(x, y) for x in (unit.bbox().left, unit.bbox().right) for y in (unit.bbox().bottom, unit.bbox().top)]
+        for piece in over.each():
+            assert min(piece.bbox().center().distance(corner) for corner in corners) < 600
 
 
-def test_no_strap_crosses_another_units_top_plate(counter):
-    met4 = region(counter.cell, "met4")
-    capm = region(counter.cell, "capm")
-    for letters, _, piece in net_letters(counter):
-        foreign = [unit for unit in capm.each() if letter_of(counter, unit.bbox()) not in letters]
-        assert (piece & kdb.Region(foreign)).is_empty()
-    assert met4.count() == 4
+@pytest.mark.parametrize("edges", [None, {"C": "right", "T": "top"}, {"C": "left", "T": "bottom"}])
+def test_dummies_tie_to_the_bottom_plate(edges):
+    array = mim_array(KIT, COUNTER_PATTERN, COUNTER_UNITS, edges=edges)
+    dummies = [(tie, letters) for name, (tie, letters, _) in nets_of(array) if name == "D"]
+    assert sorted(letters for _, letters in dummies) == [["D"], ["D"]]
+    assert all(tie for tie, _ in dummies)
 
 
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, ["DDC", "TDT", "CDD"], ["DCD", "TDT", "DCD"]])
+@pytest.mark.parametrize("edge", ["top", "bottom", "left", "right"])
+def test_ties_on_the_array_edge_keep_via3_5_in_the_bottom_plate(pattern, edge):
+    array = mim_array(KIT, pattern, COUNTER_UNITS, edges={"C": edge, "T": "top" if edge != "top" else "bottom"})
+    assert region(array.cell, "met3").enclosing_check(region(array.cell, "via3"), 90).is_empty()
+
+
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE, ["CTC", "DCD", "CTC"]])
+def test_no_met4_runs_over_another_capacitors_plate(pattern):
+    array = mim_array(KIT, pattern, COUNTER_UNITS)
+    capm = region(array.cell, "capm")
+    for name, (_, letters, shapes) in nets_of(array):
+        foreign = [unit for unit in capm.each() if letter_of(array, unit.bbox()) not in letters]
+        assert (shapes & kdb.Region(foreign)).is_empty()
+
+
+@pytest.mark.parametrize("units", [{"C": (2.0, 2.0), "T": (2.0, 1.0)}, {"C": (1.2, 1.2), "T": (1.2, 1.2)}])
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE])
+def test_short_units_leave_no_met4_notch(units, pattern):
+    array = mim_array(KIT, pattern, units, edges={"C": "right", "T": "top"})
+    assert region(array.cell, "met4").space_check(300).is_empty()
+
+
+def test_spacing_check_refuses_met4_just_inside_m4_2():
+    first = [gdstk.rectangle((0, 0), (1, 0.3))]
+    check_spacing(KIT, {"A": first, "B": [gdstk.rectangle((1.3, 0), (2, 0.3))]}, 300)
+    with pytest.raises(LayoutError, match="met4 of A and B come closer than 0.3 um"):
+        check_spacing(KIT, {"A": first, "B": [gdstk.rectangle((1.295, 0), (2, 0.3))]}, 300)
+    with pytest.raises(LayoutError, match="met4 of A and B come closer"):
+        check_spacing(KIT, {"A": first, "B": [gdstk.rectangle((1.2, 0.5), (2, 0.8))]}, 300)
+
+
+def test_dummy_with_no_room_for_its_tie_is_refused():
+    with pytest.raises(LayoutError, match="dummy at row 2, column 1 finds no room"):
+        mim_array(KIT, ["DDC", "TDT", "CDD"], {"C": (1.0, 1.0), "T": (1.0, 1.0)})
+    mim_array(KIT, ["DDC", "TDT", "CDD"], COUNTER_UNITS)
+
+
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE])
 @pytest.mark.parametrize(
     "units", [COUNTER_UNITS, {"C": (2.0, 2.0), "T": (1.0, 2.0)}, {"C": (1.5, 1.0), "T": (2.0, 2.0)}]
 )
-def test_capm_area_of_each_capacitor(units):
-    array = mim_array(KIT, COUNTER_PATTERN, units)
+def test_capm_area_of_each_capacitor(units, pattern):
+    array = mim_array(KIT, pattern, units)
     areas = {}
     for unit in region(array.cell, "capm").each():
         letter = letter_of(array, unit.bbox())
         areas[letter] = areas.get(letter, 0) + unit.area()
-    letters = "".join(COUNTER_PATTERN)
+    letters = "".join(pattern)
     largest = max(units.values(), key=lambda size: size[0] * size[1])
     expected = {letter: letters.count(letter) * round(w * 1000) * round(l * 1000) for letter, (w, l) in units.items()}
-    expected["D"] = letters.count("D") * round(largest[0] * 1000) * round(largest[1] * 1000)
+    if "D" in letters:
+        expected["D"] = letters.count("D") * round(largest[0] * 1000) * round(largest[1] * 1000)
     assert areas == expected
 
 
@@ -237,7 +338,6 @@ def test_off_centre_pattern_is_refused(pattern):
         (["TCT", 5, "TCT"], "non-empty string"),
         (["DDD", "DDD", "DDD"], "only dummies"),
         (["TCA", "DTD", "ACT"], "3 capacitors"),
-        (["CDC"], "no row gap"),
     ],
 )
 def test_bad_pattern_is_refused(pattern, message):
@@ -279,9 +379,12 @@ def test_capacitor_with_more_units_takes_the_top_edge(pattern, top):
     assert array.terminals[bottom][1][1] == 0
 
 
-def test_array_at_capm_minimum_is_drawn():
-    array = mim_array(KIT, COUNTER_PATTERN, {"C": (1.0, 1.0), "T": (1.0, 1.0)})
-    assert region(array.cell, "capm").count() == 9
+@pytest.mark.parametrize("pattern", [COUNTER_PATTERN, FOUR_FIVE, ["CDC"]])
+def test_array_at_capm_minimum_is_drawn(pattern):
+    units = {letter: (1.0, 1.0) for letter in "CT" if letter in "".join(pattern)}
+    array = mim_array(KIT, pattern, units)
+    assert region(array.cell, "capm").count() == len("".join(pattern))
+    assert sorted(name for name, _ in nets_of(array) if name != "D") == sorted(units)
 
 
 def test_array_unknown_kit_is_refused():

@@ -13,38 +13,43 @@ from ravic.layout.transistor import Canvas, kit_of, rule, transistor
 from ravic.layout.via import via_stack
 
 NAME = "charge_counter"
-PORTS = ("RST_INC", "Q", "CNT", "TX", "RST_INT", "V_GAIN", "V_CAS", "SEL", "COL", "VDD", "VSS")
+PORTS = ("RST_INC", "Q", "CNT", "TX", "RST_INT", "V_GAIN", "CAS", "SEL", "COL", "VDD", "VSS")
 PROBED = ("INC", "INT", "CASN")
 CAPACITORS = {"C": ("INC", "c_inc"), "T": ("INT", "c_int")}
 
 # Chains of devices in series on one diffusion: [(device, width key, length key, gate net)],
 # then the nets along the diffusion from left to right.
 ANALOG_N = (
-    [("XMPDC", "w_pd", "l_pd", "CNT"), ("XMPDQ", "w_pd", "l_pd", "Q"), ("XMTX", "w_tx", "l_tx", "GTX"),
-     ("XMCAS", "w_cas", "l_cas", "V_CAS"), ("XMSLN", "wn_sel", "l_sel", "SEL")],
-    ["V_GAIN", "PD", "INC", "CASN", "INT", "COL"],
+    [("XMSLN", "wn_sel", "l_sel", "SEL"), ("XMCAS", "w_cas", "l_cas", "GCAS"), ("XMTX", "w_tx", "l_tx", "GTX"),
+     ("XMPDQ", "w_pd", "l_pd", "QX"), ("XMPDC", "w_pd", "l_pd", "CNT")],
+    ["COL", "INT", "CASN", "INC", "PD", "V_GAIN"],
 )
 ANALOG_P = (
-    [("XMPRE", "w_pre", "l_pre", "RST_INC_B"), ("XMRST", "w_rst", "l_rst", "RST_INT_B"), ("XMSLP", "wp_sel", "l_sel", "SEL_B")],
-    ["INC", "VDD", "INT", "COL"],
+    [("XMSLP", "wp_sel", "l_sel", "SEL_B"), ("XMRST", "w_rst", "l_rst", "RST_INT_B"), ("XMCC", "w_cc", "l_cc", "CASN"),
+     ("XMPRE", "w_pre", "l_pre", "RST_INC_B")],
+    ["COL", "INT", "VDD", "VDD", "INC"],
 )
 LOGIC_N = [
-    ([("XMTGN", "wn_tg", "l_tg", "Q"), ("XMOFF", "w_off", "l_off", "Q_B"), ("XMQIN", "wn_logic", "l_logic", "Q")],
-     ["TX", "GTX", "VSS", "Q_B"]),
-    ([("XMRIN", "wn_logic", "l_logic", "RST_INC"), ("XMRTN", "wn_logic", "l_logic", "RST_INT")], ["RST_INC_B", "VSS", "RST_INT_B"]),
-    ([("XMSIN", "wn_logic", "l_logic", "SEL")], ["SEL_B", "VSS"]),
+    ([("XMTGN", "wn_tg", "l_tg", "QX"), ("XMOFF", "w_off", "l_off", "QX_B"), ("XMCOFF", "w_off", "l_off", "QX_B"),
+      ("XMCGN", "wn_tg", "l_tg", "QX")], ["TX", "GTX", "VSS", "GCAS", "CAS"]),
+    ([("XMXN", "wn_logic", "l_logic", "QX_B"), ("XMNQ", "wn_logic", "l_logic", "Q"), ("XMNR", "wn_logic", "l_logic", "RST_INT"),
+      ("XMRTN", "wn_logic", "l_logic", "RST_INT")], ["QX", "VSS", "QX_B", "VSS", "RST_INT_B"]),
+    ([("XMRIN", "wn_logic", "l_logic", "RST_INC"), ("XMSIN", "wn_logic", "l_logic", "SEL")], ["RST_INC_B", "VSS", "SEL_B"]),
 ]
 LOGIC_P = [
-    ([("XMTGP", "wp_tg", "l_tg", "Q_B")], ["TX", "GTX"]),
+    ([("XMTGP", "wp_tg", "l_tg", "QX_B")], ["TX", "GTX"]),
+    ([("XMCGP", "wp_tg", "l_tg", "QX_B")], ["GCAS", "CAS"]),
+    ([("XMPR", "wp_nor", "l_logic", "RST_INT"), ("XMPQ", "wp_nor", "l_logic", "Q"), ("XMXP", "wp_logic", "l_logic", "QX_B")],
+     ["QX_B", "QX_M", "VDD", "QX"]),
     ([("XMRIP", "wp_logic", "l_logic", "RST_INC"), ("XMRTP", "wp_logic", "l_logic", "RST_INT")], ["RST_INC_B", "VDD", "RST_INT_B"]),
-    ([("XMSIP", "wp_logic", "l_logic", "SEL"), ("XMQIP", "wp_logic", "l_logic", "Q")], ["SEL_B", "VDD", "Q_B"]),
+    ([("XMSIP", "wp_logic", "l_logic", "SEL")], ["SEL_B", "VDD"]),
 ]
 
 # where each port and probed net is labelled: a terminal of a device, by (device, terminal)
 LABELS = {
-    "RST_INC": ("XMRIN", "gate"), "Q": ("XMQIN", "gate"), "CNT": ("XMPDC", "gate"), "TX": ("XMTGN", "sources"),
-    "RST_INT": ("XMRTN", "gate"), "V_GAIN": ("XMPDC", "sources"), "V_CAS": ("XMCAS", "gate"), "SEL": ("XMSIN", "gate"),
-    "COL": ("XMSLN", "drains"), "INC": ("XMPDQ", "drains"), "INT": ("XMCAS", "drains"), "CASN": ("XMTX", "drains"),
+    "RST_INC": ("XMRIN", "gate"), "Q": ("XMNQ", "gate"), "CNT": ("XMPDC", "gate"), "TX": ("XMTGN", "sources"),
+    "RST_INT": ("XMRTN", "gate"), "V_GAIN": ("XMPDC", "drains"), "CAS": ("XMCGN", "drains"), "SEL": ("XMSIN", "gate"),
+    "COL": ("XMSLN", "sources"), "INC": ("XMPDQ", "sources"), "INT": ("XMCAS", "sources"), "CASN": ("XMTX", "sources"),
 }
 
 MET1, MET2 = 0, 1
@@ -52,6 +57,7 @@ METALS = ("met1", "met2")
 WIRE = 200  # routed wire width in nm, over m1.1 and m2.1 with room to spare on the track
 FIRST_CHAIN = 4  # first source column of the logic rows, leaving room for the VSS drops at the left
 BAND = 4000  # width in nm of the band at the right edge that is kept free of met4
+EDGES = {"C": "right", "T": "top"}  # where each capacitor's terminal leaves the MIM array
 
 
 def draw(kit, sizes):
@@ -63,9 +69,10 @@ class Counter:
 
     From the bottom: the logic NMOS, the analog NMOS in a p+ ring on VSS, the analog PMOS in an n+
     ring on VDD, and the logic PMOS. Devices in series share their diffusion. The MIM array lies over
-    the bands, and a maze router joins the rest on met1 and met2. devices maps each device to its
-    terminal nodes (layer, column, row); drops maps INC and INT to the point in um where the via
-    stack from their top plates lands on met2.
+    the bands, and a maze router joins the rest on met1 and met2. INC's top plates drop right of the
+    array onto XMPRE, and both analog chains end there, so INC's wiring stays off the bottom plate.
+    devices maps each device to its terminal nodes (layer, column, row); drops maps INC and INT to
+    the point in um where the via stack from their top plates lands on met2.
     """
 
     def __init__(self, kit, sizes):
@@ -85,8 +92,9 @@ class Counter:
         self.devices = {}  # device: {terminal: [node]}
 
         self._rows()
+        self._array()
         self._bands()
-        self._capacitors()
+        self._drops()
         self._rails()
         routes = _Router(self.columns, self.rows, self.reserved, self.halo, quiet=("INC", "INT")).route(self.pins)
         self.routes = routes
@@ -158,25 +166,40 @@ class Counter:
             column += round(drawn.pitch * 1000) // self.track
         return column
 
+    def _offsets(self, devices, kind):
+        """Column of each net along a chain, from its first source."""
+        offsets = [0]
+        for _, width_key, length_key, _ in devices:
+            drawn = transistor(self.kit, kind, self.size(width_key), self.size(length_key), 1, "top", None, layout=self.layout)
+            offsets.append(offsets[-1] + round(drawn.pitch * 1000) // self.track)
+        return offsets
+
     def _bands(self):
+        # Both analog chains end on INC, right of the MIM array, where its drop lands
+        # on XMPRE's INC and runs down to XMTX outside the bottom plate.
+        offsets = {name: self._offsets(devices, kind)[nets.index("INC")]
+                   for name, (devices, nets), kind in (("n", ANALOG_N, "nfet"), ("p", ANALOG_P, "pfet"))}
+        self.inc_column = max(self.inc_column, 3 + max(offsets.values()))
+        starts = {name: self.inc_column - offset for name, offset in offsets.items()}
+
         # analog NMOS in the p+ ring
-        first = 3
+        first = starts["n"]
         last = self._place_chain(*ANALOG_N, "nfet", first, self.row_analog_n, None)
         self._ring("p", "VSS", first - 2, self.nmos_ring_bottom, last + 2, self.nmos_ring_top)
-        self.inc_column = first + 4
+        right = last + 4
 
-        # logic rows, each chain with its tap two columns to its left
-        column = FIRST_CHAIN
-        for devices, nets in LOGIC_N:
-            column = self._place_chain(devices, nets, "nfet", column, self.row_logic_n, "left") + 4
-        right = column
-        column = FIRST_CHAIN
-        for devices, nets in LOGIC_P:
-            column = self._place_chain(devices, nets, "pfet", column, self.row_logic_p, "left") + 4
-        right = max(right, column)
+        # Logic rows: the first chain has its tap two columns to its left, and the rest
+        # follow two columns apart with none. The p+ ring ties the substrate and the
+        # n+ ring the shared n-well within LU.2 of every chain.
+        right = 0
+        for chains, kind, row in ((LOGIC_N, "nfet", self.row_logic_n), (LOGIC_P, "pfet", self.row_logic_p)):
+            column = FIRST_CHAIN
+            for index, (devices, nets) in enumerate(chains):
+                column = self._place_chain(devices, nets, kind, column, row, "left" if index == 0 else None) + 2
+            right = max(right, column)
 
         # analog PMOS in the n+ ring, its INC above the NMOS one
-        first = self.inc_column
+        first = starts["p"]
         last = self._place_chain(*ANALOG_P, "pfet", first, self.row_analog_p, None)
         self._ring("n", "VDD", first - 2, self.pmos_ring_bottom, last + 2, self.pmos_ring_top)
 
@@ -196,59 +219,100 @@ class Counter:
         nodes += [(MET1, column, row) for column in (left, right) for row in range(bottom + 1, top)]
         self.pin(net, nodes)
 
-    def _capacitors(self):
-        pattern = COUNTER_PATTERN
+    def _array(self):
         units = {}
         for letter, (net, key) in CAPACITORS.items():
-            count = sum(row.count(letter) for row in pattern)
+            count = sum(row.count(letter) for row in COUNTER_PATTERN)
             if count != self.size(f"{key}_units"):
                 raise LayoutError(f"the MIM pattern has {count} units of {net}, the sizing table {key}_units = {self.size(f'{key}_units')}")
             units[letter] = (self.size(f"{key}_w"), self.size(f"{key}_l"))
-        array = mim_array(self.kit, pattern, units, name=f"{NAME}_mim")
-        cell = import_cell(self.layout, array.cell)
+        self.array = mim_array(self.kit, COUNTER_PATTERN, units, name=f"{NAME}_mim", edges=EDGES)
+        cell = import_cell(self.layout, self.array.cell)
 
-        # The bottom plate's strip lands on the first column. Each top plate's terminal drops to met2
-        # outside the array, as far from the capm as capm.2b_a and capm.11 ask of unrelated met3.
-        _, (x0, _, x1, _) = array.terminals["bottom"]
+        # The array sits on the cell's bottom edge, with the bottom plate's strip on the first
+        # column. Lifting it until INC's terminal is level with its drop would put INT's drop
+        # on the VDD rail's row, with its pads out of the cell.
+        _, (x0, _, x1, _) = self.array.terminals["bottom"]
         left = self.x(0) - round((x0 + x1) * 500)
         left -= left % 5
-        stack = via_stack(self.kit, "met2", "met4", layout=self.layout)
-        reach = rule(self.kit, "capm.2b") + rule(self.kit, "capm.3") + round(stack.pads["met3"].height() * 500)
-        inside = round(min(box[1] for *_, box in array.places) * 1000)
-        bottom = self.y(1) + reach - inside
-        bottom += -bottom % 5
+        bottom = 0
+        letter = next(letter for letter, (net, _) in CAPACITORS.items() if net == "INC")
         self.top.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(left, bottom))))
-        self.array_box = db.Box(left, bottom, left + round(array.width * 1000), bottom + round(array.height * 1000))
-        self.columns = max(self.columns, self.rows_for(self.array_box.right + BAND))
+        self.array_box = db.Box(left, bottom, left + round(self.array.width * 1000), bottom + round(self.array.height * 1000))
+        places = [db.Box(*(round(value * 1000) for value in box)).moved(left, bottom) for *_, box in self.array.places]
+        self.capm_box = db.Box(min(box.left for box in places), min(box.bottom for box in places),
+                               max(box.right for box in places), max(box.top for box in places))
 
+        # Each top plate's terminal drops to met2 outside the array, as far from the capm as
+        # capm.2b_a and capm.11 ask of unrelated met3.
+        self.stack = via_stack(self.kit, "met2", "met4", layout=self.layout)
+        self.reach = rule(self.kit, "capm.2b") + rule(self.kit, "capm.3") + round(self.stack.pads["met3"].height() * 500)
+        self.inc_column = self._beyond(EDGES[letter])
+
+    def _beyond(self, edge):
+        """The nearest column or row past an edge of the capm where a drop keeps its reach."""
+        if edge == "right":
+            return math.ceil((self.capm_box.right + self.reach - self.track // 2) / self.track)
+        if edge == "left":
+            return math.floor((self.capm_box.left - self.reach - self.track // 2) / self.track)
+        if edge == "top":
+            return math.ceil((self.capm_box.top + self.reach - self.track // 2) / self.track)
+        return math.floor((self.capm_box.bottom - self.reach - self.track // 2) / self.track)
+
+    def _drops(self):
         strap = rule(self.kit, "m4.1")
-        wanted = {"INC": self.inc_column, "INT": self.devices["XMCAS"]["drains"][0][1]}
-        for letter, (net, _) in CAPACITORS.items():
-            _, (x0, y0, x1, y1) = array.terminals[letter]
-            spine = db.Box(left + round(x0 * 1000), bottom + round(y0 * 1000), left + round(x1 * 1000), bottom + round(y1 * 1000))
-            if spine.bottom == self.array_box.bottom:
-                row = 1
-            elif spine.top == self.array_box.top:
-                row = self.rows_for(self.array_box.top - inside + reach - self.track // 2)
-            else:
-                raise LayoutError(f"the MIM array's {net} terminal is on neither its top nor its bottom edge")
-            column = wanted[net]
-            x, y = self.x(column), self.y(row)
-            self.top.cell.insert(db.CellInstArray(stack.cell.cell_index(), db.Trans(db.Point(x, y))))
+        left, bottom = self.array_box.left, self.array_box.bottom
+        met4_right = self.array_box.right
+        pad_half = round(self.stack.pads["met4"].width() * 500)
+        met4_space = rule(self.kit, "m4.2")
 
-            # met4 out of the spine to the stack's row, then along it
-            across = min(max(x, spine.left + strap // 2), spine.right - strap // 2)
-            across -= across % 5
-            self.top.box("met4", across - strap // 2, min(y, spine.bottom), across + strap // 2, max(y, spine.top))
-            self.top.box("met4", min(x, across - strap // 2), y - strap // 2, max(x, across + strap // 2), y + strap // 2)
+        # first column and row whose stack keeps its pads in the cell
+        widest = max(max(pad.width(), pad.height()) for pad in self.stack.pads.values()) * 500
+        first = math.ceil((widest - self.track // 2) / self.track)
+        for letter, (net, _) in CAPACITORS.items():
+            _, box = self.array.terminals[letter]
+            terminal = db.Box(*(round(value * 1000) for value in box)).moved(left, bottom)
+            column = round((terminal.center().x - self.track // 2) / self.track)
+            row = round((terminal.center().y - self.track // 2) / self.track)
+            edge = EDGES[letter]
+            if net == "INC":
+                column, row = self.inc_column, self.row_analog_p
+            elif edge in ("left", "right"):
+                column, row = self._beyond(edge), max(row, first)
+            else:
+                column, row = max(column, first), self._beyond(edge)
+            if column < first or row < first:
+                raise LayoutError(f"the drop of {net} from the MIM array's {edge} edge falls outside the cell")
+            x, y = self.x(column), self.y(row)
+            self.top.cell.insert(db.CellInstArray(self.stack.cell.cell_index(), db.Trans(db.Point(x, y))))
+
+            # Met4 out of the terminal across the edge, then along it to the stack. A leg along the
+            # edge too short to keep m4.2 between the first leg and the stack's pad is as wide as the pad.
+            tx, ty = terminal.center().x, terminal.center().y
+            corner = (tx, y) if edge in ("top", "bottom") else (x, ty)
+            along = abs(x - corner[0]) + abs(y - corner[1])
+            wide = 0 < along < pad_half + met4_space + strap // 2
+            for ((ax, ay), (bx, by)), grow in ((((tx, ty), corner), strap // 2), ((corner, (x, y)), pad_half if wide else strap // 2)):
+                across, lengthwise = (grow, strap // 2) if ay == by else (strap // 2, grow)
+                self.top.box("met4", min(ax, bx) - lengthwise, min(ay, by) - across, max(ax, bx) + lengthwise, max(ay, by) + across)
             self.pin(net, [(MET2, column, row)], halo=True)
             self.drops[net] = db.DPoint(x / 1000, y / 1000)
             self.rows = max(self.rows, row + 1)
+            met4_right = max(met4_right, x + round(self.stack.pads["met4"].right * 1000))
+        self.columns = max(self.columns, self.rows_for(met4_right + BAND))
 
-        # VSS drops from the bottom plate's strip, two tracks tall
-        drop = via_stack(self.kit, "met2", "met3", 0.37, 1.33, layout=self.layout)
-        for row in range(self.rows_for(bottom - self.track // 2) + 2, self.rows_for(self.array_box.top - self.track // 2) - 2, 6):
-            self.top.cell.insert(db.CellInstArray(drop.cell.cell_index(), db.Trans(db.Point(self.x(0), self.y(row)))))
+        # VSS drops from the bottom plate's strip, each over three nodes of the first column.
+        # A drop covers the via pads on its nodes and keeps m2.2 from a via pad two nodes up
+        # or down, and it moves left of its column until it keeps m2.2 from one on the next.
+        via_pad = rule(self.kit, "via.1a") + 2 * rule(self.kit, "via.5a")
+        met2_space = rule(self.kit, "m2.2")
+        drop = via_stack(self.kit, "met2", "met3", height=(2 * self.track + via_pad) / 1000, layout=self.layout)
+        reach = round(drop.pads["met3"].height() * 500)
+        shift = max(0, round(drop.pads["met2"].right * 1000) - (self.track - via_pad // 2 - met2_space))
+        low = math.ceil((bottom + reach - self.track // 2) / self.track)
+        high = (self.array_box.top - reach - self.track // 2) // self.track
+        for row in range(low, high + 1, 6):
+            self.top.cell.insert(db.CellInstArray(drop.cell.cell_index(), db.Trans(db.Point(self.x(0) - shift, self.y(row)))))
             self.pin("VSS", [(MET2, 0, row - 1), (MET2, 0, row), (MET2, 0, row + 1)], halo=True)
 
     def _rails(self):
@@ -353,6 +417,11 @@ class _Router:
             return False
         return self.halo.get(node, net) == net
 
+    def _beside_pad(self, node):
+        """Whether a via here would sit beside a wide pad, closer than m2.2 to it."""
+        _, column, row = node
+        return any((layer, column, row) in self.halo and (layer, column, row) not in self.reserved for layer in (MET1, MET2))
+
     def _beside(self, net, node, owner):
         """Extra cost of a node beside a quiet net, or of a quiet net's node beside a switching one."""
         if net in self.SUPPLIES:
@@ -387,6 +456,8 @@ class _Router:
             for following, price, way in steps:
                 if following[0] == layer and way != layer:
                     price *= self.WRONG_WAY
+                elif following[0] != layer and self._beside_pad(node):
+                    continue
                 if not self._free(net, following, owner):
                     continue
                 total = cost + price + self._beside(net, following, owner)

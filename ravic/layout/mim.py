@@ -1,18 +1,22 @@
 """MIM capacitor unit and common-centroid MIM array, drawn with gdstk."""
 
+import heapq
+import math
 from dataclasses import dataclass
 
 import gdstk
 
 from ravic.layout import LayoutError
-from ravic.layout.strap import kit_of, rule, rule_nm, strap_path, to_grid
+from ravic.layout.strap import kit_of, rule, rule_nm, to_grid
 
 DUMMY = "D"
+EDGES = ("top", "bottom", "left", "right")
 
-# C is C_INC (two units), T is C_INT (five units), D a dummy tied to the
-# bottom plate. Both centroids fall on the centre place. Each C unit has C_INT
-# units on both sides and towards the centre, with the array edge on its fourth
-# side. Both C units sit in the middle column, so one met4 track joins them.
+# C is C_INC (two units), T is C_INT (five units) and D a dummy tied to the
+# bottom plate. Both centroids fall on the centre place. Each C unit sits in
+# the middle of the top or bottom edge with C_INT on both sides and towards
+# the centre, so both see the same neighbours, and the dummies fill out the
+# middle row. The two C units join along the lane beside the centre unit.
 COUNTER_PATTERN = ("TCT", "DTD", "TCT")
 
 
@@ -208,54 +212,192 @@ def _unit_sizes(kit, rows, units):
     return geometries
 
 
-def _column_sides(rows, top_net, bottom_net):
-    """The capacitor whose track runs on the left and on the right of each column.
+def _corners(row, column):
+    """The crossings of the lanes at a place's corners: top left, top right, bottom left, bottom right."""
+    return [(row + di, column + dj) for di in (0, 1) for dj in (0, 1)]
 
-    A column with both capacitors gives its outer side to the one with fewer
-    units. A column with one capacitor leaves out a side that would face the
-    other capacitor's track across a channel, to keep the two nets apart.
+
+class _Lanes:
+    """Routing of the capacitors along the lanes between the places.
+
+    Crossing (i, j) lies where lane i (0 along the top edge) meets lane j (0 along
+    the left edge). A crossing belongs to one capacitor at most. A unit reaches a
+    crossing at one of its corners through a via3 there, and its capm joins the
+    contacts of its own corners.
     """
-    count_rows, count_columns = len(rows), len(rows[0])
-    present = [sorted({rows[row][column] for row in range(count_rows)} - {DUMMY}) for column in range(count_columns)]
-    sides = {}
-    for column, here in enumerate(present):
-        if len(here) == 2:
-            if 2 * column > count_columns - 1:
-                sides[column] = (top_net, bottom_net)
+
+    def __init__(self, rows, steps, contact, penalty):
+        self.rows = rows
+        self.count_rows, self.count_columns = len(rows), len(rows[0])
+        self.steps = steps  # (lane length across, lane length up and down)
+        self.contact = contact
+        self.penalty = penalty
+        self.owner = {}
+        self.lanes = {}
+        self.contacts = {}
+        self.exits = {}
+        self.edges = {}
+        # Lengths are whole nanometres, and a path pays less than one nanometre in all for leaning.
+        self.leaning = 1 / ((self.count_rows + 1) * (self.count_columns + 1) * (self.count_rows + self.count_columns + 1))
+
+    def _lean(self, letter, crossing):
+        """A crossing's share of the cost that makes a capacitor join along the lanes nearest its
+        exit edge, out of paths of equal length; its exit then adds the fewest contacts and lanes."""
+        i, j = crossing
+        away = {"top": i, "bottom": self.count_rows - i, "left": j, "right": self.count_columns - j}[self.edges[letter]]
+        return away * self.leaning
+
+    def _neighbours(self, letter, node):
+        kind, a, b = node
+        if kind == "unit":
+            for crossing in _corners(a, b):
+                if self.owner.get(crossing, letter) == letter:
+                    yield ("crossing", *crossing), self.contact + self.penalty.get(crossing, 0) + self._lean(letter, crossing)
+            return
+        for row, column in ((a - 1, b - 1), (a - 1, b), (a, b - 1), (a, b)):
+            if 0 <= row < self.count_rows and 0 <= column < self.count_columns and self.rows[row][column] == letter:
+                yield ("unit", row, column), self.contact
+        across, down = self.steps
+        for i, j, length in ((a, b - 1, across), (a, b + 1, across), (a - 1, b, down), (a + 1, b, down)):
+            if 0 <= i <= self.count_rows and 0 <= j <= self.count_columns and self.owner.get((i, j), letter) == letter:
+                yield ("crossing", i, j), length + self.penalty.get((i, j), 0) + self._lean(letter, (i, j))
+
+    def _search(self, letter, tree, goal):
+        best = {node: 0 for node in tree}
+        came = {}
+        heap = [(0, index, node) for index, node in enumerate(sorted(tree))]
+        heapq.heapify(heap)
+        count = len(heap)
+        while heap:
+            cost, _, node = heapq.heappop(heap)
+            if cost > best[node]:
+                continue
+            if goal(node):
+                path = [node]
+                while path[-1] in came:
+                    path.append(came[path[-1]])
+                return path[::-1]
+            for following, price in self._neighbours(letter, node):
+                if cost + price < best.get(following, math.inf):
+                    best[following] = cost + price
+                    came[following] = node
+                    count += 1
+                    heapq.heappush(heap, (cost + price, count, following))
+        return None
+
+    def _claim(self, letter, path):
+        for node in path:
+            if node[0] == "crossing":
+                self.owner[node[1:]] = letter
+        for a, b in zip(path, path[1:]):
+            if a[0] == b[0] == "crossing":
+                self.lanes[tuple(sorted((a[1:], b[1:])))] = letter
+            elif a[0] != b[0]:
+                unit, crossing = (a, b) if a[0] == "unit" else (b, a)
+                self.contacts[unit[1:], crossing[1:]] = letter
+
+    def edge(self, edge):
+        """The crossings along one edge of the array."""
+        if edge in ("top", "bottom"):
+            i = 0 if edge == "top" else self.count_rows
+            return {(i, j) for j in range(self.count_columns + 1)}
+        j = 0 if edge == "left" else self.count_columns
+        return {(i, j) for i in range(self.count_rows + 1)}
+
+    def route(self, letter, edge):
+        """Join every unit of a capacitor and lead it out through a crossing on the given edge."""
+        self.edges[letter] = edge
+        places = [("unit", row, column) for row, text in enumerate(self.rows) for column, here in enumerate(text) if here == letter]
+        tree = {places[0]}
+        waiting = set(places[1:])
+        while waiting:
+            path = self._search(letter, tree, lambda node: node in waiting)
+            if path is None:
+                return False
+            self._claim(letter, path)
+            tree |= set(path)
+            waiting -= set(path)
+        side = self.edge(edge)
+        path = self._search(letter, tree, lambda node: node[0] == "crossing" and node[1:] in side)
+        if path is None:
+            return False
+        self._claim(letter, path)
+        self.exits[letter] = path[-1][1:]
+        return True
+
+    def ties(self, row, column):
+        """Places where a dummy's via3 can reach the bottom plate: its free corner crossings, then
+        the middles of the free lanes along its edges."""
+        top_left, top_right, bottom_left, bottom_right = _corners(row, column)
+        crossings = [crossing for crossing in _corners(row, column) if crossing not in self.owner]
+        lanes = [lane for lane in ((top_left, top_right), (bottom_left, bottom_right), (top_left, bottom_left), (top_right, bottom_right))
+                 if lane not in self.lanes]
+        return crossings + lanes
+
+
+def _route(rows, order, edges, steps, contact):
+    """Route the capacitors in order, leaving each dummy a place for its tie.
+
+    A capacitor or dummy that finds no way makes the crossings at its corners
+    dearer for those routed before it, and all start again.
+    """
+    dummies = [(row, column) for row, text in enumerate(rows) for column, here in enumerate(text) if here == DUMMY]
+    penalty = {}
+    for _ in range(4 * len(rows) * len(rows[0])):
+        lanes = _Lanes(rows, steps, contact, penalty)
+        blocked = None
+        for letter in order:
+            if not lanes.route(letter, edges[letter]):
+                blocked = [crossing for row, text in enumerate(rows) for column, here in enumerate(text)
+                           if here == letter for crossing in _corners(row, column)]
+                blocked += sorted(lanes.edge(edges[letter]))
+                what = f"capacitor {letter}"
+                break
+        else:
+            for row, column in dummies:
+                if not lanes.ties(row, column):
+                    blocked = _corners(row, column)
+                    what = f"the dummy at row {row}, column {column}"
+                    break
             else:
-                sides[column] = (bottom_net, top_net)
-        elif not here:
-            sides[column] = (None, None)
-
-    def facing(column, side):
-        if not 0 <= column < count_columns:
-            return None
-        if column in sides:
-            return sides[column][side]
-        return present[column][0]
-
-    for column, here in enumerate(present):
-        if len(here) != 1:
-            continue
-        net = here[0]
-        left = facing(column - 1, 1) in (None, net)
-        right = facing(column + 1, 0) in (None, net)
-        if not (left or right):
-            left = right = True
-        sides[column] = (net if left else None, net if right else None)
-    return sides
+                return lanes
+        for crossing in blocked:
+            if lanes.owner.get(crossing) is not None:
+                penalty[crossing] = penalty.get(crossing, 0) + sum(steps)
+    raise LayoutError(f"pattern {rows} leaves no met4 path along the lanes for {what}")
 
 
-def mim_array(kit, pattern, units, name="mim_array"):
+def _near(kit, polygons, others, space):
+    """Whether two sets of polygons come closer than space (nm) anywhere."""
+    if not polygons or not others:
+        return False
+    grow = (space - 2) / 2 * kit.DBU
+    first = gdstk.offset(polygons, grow, join="round", tolerance=1e-4)
+    second = gdstk.offset(others, grow, join="round", tolerance=1e-4)
+    return bool(gdstk.boolean(first, second, "and"))
+
+
+def check_spacing(kit, shapes, space):
+    """Refuse met4 of two nets closer than space (nm); shapes maps each net to its polygons."""
+    nets = sorted(shapes)
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            if _near(kit, shapes[first], shapes[second], space):
+                raise LayoutError(f"met4 of {first} and {second} come closer than {space * kit.DBU:g} um (m4.2)")
+
+
+def mim_array(kit, pattern, units, name="mim_array", edges=None):
     """A common-centroid MIM array on met3, capm, via3 and met4 only.
 
     pattern is a list of equal-length strings, top row first, one capital
     letter per unit place, D for a dummy. units maps each letter to its (w, l)
     in um. Every place is sized for the largest unit and each unit is centred
     in its place. The units share one met3 bottom plate that covers the whole
-    array. Each capacitor's units are joined on met4 by tracks in the channels
-    beside the columns and a spine along the top (the capacitor with more
-    units) or the bottom edge, which is its terminal.
+    array. Each capacitor is joined on met4 along the lanes between the places
+    and leaves the array through one crossing on its edge, which is its
+    terminal. edges maps each capacitor to its edge, top, bottom, left or
+    right; by default the capacitor with more units takes the top edge and the
+    other the bottom.
     """
     kit = kit_of(kit)
     if not isinstance(name, str) or not name:
@@ -269,45 +411,45 @@ def mim_array(kit, pattern, units, name="mim_array"):
     place_w = max(geometry.w for geometry in geometries.values())
     place_l = max(geometry.l for geometry in geometries.values())
 
-    # Places over 3 um make the met4 plates huge metal, which needs m4.5b
-    # instead of m4.2 to other met4.
-    huge = max(place_w, place_l) > 3000
-    space = rule_nm(kit, "m4.5b" if huge else "m4.2")
     track = rule_nm(kit, "m4.1")
+    space = rule_nm(kit, "m4.2")
     via = rule_nm(kit, "via3.1")
     via_gap = rule_nm(kit, "capm.5")
-    via_cover = rule_nm(kit, "m4.3")
+    cover = rule_nm(kit, "m4.3")
+    inside = rule_nm(kit, "capm.4")
     grid = round(kit.GRID / kit.DBU)
-    inset = rule_nm(kit, "capm.4") - via_cover
 
-    # channels: a track for each neighbouring column, each kept clear of
-    # the other units' plates
-    clear = space - inset
-    margin = clear + track
-    channel = 2 * clear + 2 * track + space
-    reach = via_gap + via + via_cover
-    row_gap = max(rule_nm(kit, "capm.2a"), reach + space - inset, 2 * via_gap + via)
-    if huge:
-        # Magic's met4.5a takes the metal within m4.5b of a huge plate as a
-        # halo and wants two halos m4.5b apart even along one track, so the
-        # plates above and below a row gap must be three times m4.5b apart.
-        row_gap = max(row_gap, 3 * space - 2 * inset)
-    row_gap = -(-row_gap // (2 * grid)) * 2 * grid
+    # Each top plate is contacted only in the corners that its capacitor uses,
+    # and the capm joins a unit's contacts: met4 over a plate adds as much
+    # fringe to the bottom plate along its edges as a strap of the same outline.
+    # A lane holds one track, which keeps m4.2 from the contacts on both sides.
+    gap = max(rule_nm(kit, "capm.2a"), track + 2 * (space - (inside - cover)), 2 * via_gap + via)
+    gap = -(-gap // (2 * grid)) * 2 * grid
+    margin = gap // 2 + track // 2
 
-    width = 2 * margin + count_columns * place_w + (count_columns - 1) * channel
-    height = 2 * margin + count_rows * place_l + (count_rows - 1) * row_gap
+    width = 2 * margin + count_columns * place_w + (count_columns - 1) * gap
+    height = 2 * margin + count_rows * place_l + (count_rows - 1) * gap
 
     def place_box(row, column):
-        x0 = margin + column * (place_w + channel)
-        y0 = margin + (count_rows - 1 - row) * (place_l + row_gap)
+        x0 = margin + column * (place_w + gap)
+        y0 = margin + (count_rows - 1 - row) * (place_l + gap)
         return (x0, y0, x0 + place_w, y0 + place_l)
+
+    def centre(crossing):
+        i, j = crossing
+        return margin - gap // 2 + j * (place_w + gap), height - margin + gap // 2 - i * (place_l + gap)
 
     cell = gdstk.Cell(name)
     cell.add(_rectangle(kit, "met3", (0, 0, width, height)))
 
-    # units
-    unit_cells = {letter: _unit_cell(kit, geometry, f"{name}_{letter}") for letter, geometry in geometries.items()}
-    placed = {}
+    # units, with their contacts drawn at the array's level
+    unit_cells = {}
+    for letter, geometry in geometries.items():
+        grow = geometry.enclosure
+        unit_cells[letter] = gdstk.Cell(f"{name}_{letter}")
+        unit_cells[letter].add(_rectangle(kit, "met3", (-grow, -grow, geometry.w + grow, geometry.l + grow)))
+        unit_cells[letter].add(_rectangle(kit, "capm", (0, 0, geometry.w, geometry.l)))
+    capms = {}
     places = []
     for row, text in enumerate(rows):
         for column, letter in enumerate(text):
@@ -316,100 +458,146 @@ def mim_array(kit, pattern, units, name="mim_array"):
             x = box[0] + (place_w - geometry.w) // 2 // grid * grid
             y = box[1] + (place_l - geometry.l) // 2 // grid * grid
             cell.add(gdstk.Reference(unit_cells[letter], (x * kit.DBU, y * kit.DBU)))
-            plate = geometry.plate
-            placed[row, column] = {
-                "letter": letter,
-                "capm": (x, y, x + geometry.w, y + geometry.l),
-                "plate": (x + plate[0], y + plate[1], x + plate[2], y + plate[3]),
-                "geometry": geometry,
-            }
+            capms[row, column] = (x, y, x + geometry.w, y + geometry.l)
             places.append((letter, row, column, tuple(round(value * kit.DBU, 6) for value in box)))
 
-    top_net, bottom_net = (nets + [None])[:2]
-    sides = _column_sides(rows, top_net, bottom_net)
+    if edges is None:
+        edges = dict(zip(nets, ("top", "bottom")))
+    if not hasattr(edges, "items") or set(edges) != set(nets) or not set(edges.values()) <= set(EDGES):
+        raise LayoutError(f"edges must map each capacitor of the pattern ({', '.join(nets)}) to one of {', '.join(EDGES)}, got {edges!r}")
 
-    tracks = []
-    for column in range(count_columns):
-        left, right = sides[column]
-        x0 = margin + column * (place_w + channel)
-        x1 = x0 + place_w
-        if left is not None and not (column > 0 and sides[column - 1][1] == left):
-            tracks.append({"net": left, "x": (x0 - clear - track, x0 - clear), "columns": [column]})
-        if right is not None:
-            if column + 1 < count_columns and sides[column + 1][0] == right:
-                tracks.append({"net": right, "x": (x1 + clear, x1 + channel - clear), "columns": [column, column + 1]})
-            else:
-                tracks.append({"net": right, "x": (x1 + clear, x1 + clear + track), "columns": [column]})
+    # the capacitor with fewer units goes first, on the shortest lanes
+    order = sorted(edges, key=lambda letter: ("".join(rows).count(letter), letter))
+    lanes = _route(rows, order, edges, (place_w + gap, place_l + gap), via + 2 * cover + gap // 2)
 
+    shapes = {}
+
+    def metal(letter, box):
+        shapes.setdefault(letter, []).append(_rectangle(kit, "met4", box))
+
+    half = track // 2
+
+    def contact(row, column, crossing):
+        """The via3 in a unit's corner towards a crossing, and its met4 pad."""
+        x0, y0, x1, y1 = capms[row, column]
+        cx, cy = centre(crossing)
+        vx = x0 + inside if cx < x0 else x1 - inside - via
+        vy = y0 + inside if cy < y0 else y1 - inside - via
+        return (vx, vy, vx + via, vy + via), (vx - cover, vy - cover, vx + via + cover, vy + via + cover)
+
+    def spines(crossing, pads):
+        """Met4 joining contact pads at a crossing: a spine through it with a stub to each pad,
+        along the lane up and down or across it."""
+        cx, cy = centre(crossing)
+        along = [(min(pad[0], cx - half), pad[1] if pad[1] > cy else pad[3] - track,
+                  max(pad[2], cx + half), (pad[1] if pad[1] > cy else pad[3] - track) + track) for pad in pads]
+        along.append((cx - half, min([cy - half] + [pad[1] for pad in pads]), cx + half, max([cy + half] + [pad[3] for pad in pads])))
+        across = [(pad[0] if pad[0] > cx else pad[2] - track, min(pad[1], cy - half),
+                   (pad[0] if pad[0] > cx else pad[2] - track) + track, max(pad[3], cy + half)) for pad in pads]
+        across.append((min([cx - half] + [pad[0] for pad in pads]), cy - half, max([cx + half] + [pad[2] for pad in pads]), cy + half))
+        return {"along": along, "across": across}
+
+    def clear(boxes, letter=None):
+        others = [shape for other, polygons in shapes.items() if other != letter for shape in polygons]
+        return not _near(kit, [_rectangle(kit, "met4", box) for box in boxes], others, space)
+
+    # contacts and the used lanes
+    at = {}
+    for ((row, column), crossing), letter in sorted(lanes.contacts.items()):
+        cut, pad = contact(row, column, crossing)
+        cell.add(_rectangle(kit, "via3", cut))
+        metal(letter, pad)
+        at.setdefault(crossing, []).append(pad)
+    for (first, second), letter in sorted(lanes.lanes.items()):
+        (ax, ay), (bx, by) = centre(first), centre(second)
+        metal(letter, (min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half))
+
+    # Junctions. Two facing contacts take one bar across the lane. Otherwise a spine joins
+    # them, along the lane that the capacitor follows; where that runs within m4.2 of another
+    # capacitor's junction, which happens under units of about 1.1 um, the spine turns across.
+    for crossing, letter in sorted(lanes.owner.items()):
+        pads = at.get(crossing, [])
+        joined = [pair for pair in lanes.lanes if crossing in pair]
+        leaves = edges[letter] if lanes.exits.get(letter) == crossing else None
+        across = any(first[0] == second[0] for first, second in joined) or leaves in ("left", "right")
+        along = any(first[1] == second[1] for first, second in joined) or leaves in ("top", "bottom")
+        if not (across or along) and len(pads) == 2 and (pads[0][1] == pads[1][1] or pads[0][0] == pads[1][0]):
+            metal(letter, (min(pads[0][0], pads[1][0]), min(pads[0][1], pads[1][1]),
+                           max(pads[0][2], pads[1][2]), max(pads[0][3], pads[1][3])))
+            continue
+        ways = spines(crossing, pads)
+        order = ["along", "across"] if along and not across else ["across", "along"]
+        way = next((way for way in order if clear(ways[way], letter)), order[0])
+        for box in ways[way]:
+            metal(letter, box)
+
+    # each capacitor's terminal, where its lane meets the array's edge
     terminals = {}
-    for net, at_top in ((top_net, True), (bottom_net, False)):
-        if net is None:
-            continue
-        own = [entry for entry in tracks if entry["net"] == net]
-        for entry in own:
-            x0, x1 = entry["x"]
-            plates = [
-                placed[row, column]["plate"]
-                for column in entry["columns"]
-                for row in range(count_rows)
-                if placed[row, column]["letter"] == net
-            ]
-            end = min(plate[1] for plate in plates) if at_top else max(plate[3] for plate in plates)
-            start = height if at_top else 0
-            centre = (x0 + x1) // 2
-            cell.add(
-                strap_path(kit, "met4", [(centre * kit.DBU, start * kit.DBU), (centre * kit.DBU, end * kit.DBU)],
-                           (x1 - x0) * kit.DBU, ends="flush")
-            )
+    for letter, crossing in sorted(lanes.exits.items()):
+        cx, cy = centre(crossing)
+        box = {
+            "top": (cx - half, height - track, cx + half, height),
+            "bottom": (cx - half, 0, cx + half, track),
+            "left": (0, cy - half, track, cy + half),
+            "right": (width - track, cy - half, width, cy + half),
+        }[edges[letter]]
+        metal(letter, (min(cx - half, box[0]), min(cy - half, box[1]), max(cx + half, box[2]), max(cy + half, box[3])))
+        terminals[letter] = ("met4", tuple(round(value * kit.DBU, 6) for value in box))
 
-            # stubs from each plate across to the track
-            for plate in plates:
-                if plate[2] <= x0:
-                    cell.add(_rectangle(kit, "met4", (plate[2], plate[1], x1, plate[3])))
+    # Dummy top plates tie to the bottom plate through a via3 in a free corner crossing, or
+    # else in the middle of a free lane along their edge, wherever it keeps m4.2 to the rest.
+    # A crossing or lane on the array's edge lies track / 2 inside the plate's edge, short of
+    # via3.4, so a tie there moves inwards to keep the via3.5 enclosure on every side.
+    enclosure = max(rule_nm(kit, "via3.4"), rule_nm(kit, "via3.5"))
+
+    def on_plate(x, y):
+        return (min(max(x, enclosure), width - enclosure - via), min(max(y, enclosure), height - enclosure - via))
+
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
+            if letter != DUMMY:
+                continue
+            choices = []
+            for place in lanes.ties(row, column):
+                if isinstance(place[0], tuple):
+                    (ax, ay), (bx, by) = centre(place[0]), centre(place[1])
+                    mx, my = (ax + bx) // 2 // grid * grid, (ay + by) // 2 // grid * grid
+                    x0, y0, x1, y1 = capms[row, column]
+                    if ay == by:
+                        vx = (x0 + x1 - via) // 2 // grid * grid
+                        cuts = [(vx, y0 + inside if my < y0 else y1 - inside - via), on_plate(vx, my - via // 2)]
+                    else:
+                        vy = (y0 + y1 - via) // 2 // grid * grid
+                        cuts = [(x0 + inside if mx < x0 else x1 - inside - via, vy), on_plate(mx - via // 2, vy)]
+                    (ux, uy), (tx, ty) = cuts
+                    boxes = [(x - cover, y - cover, x + via + cover, y + via + cover) for x, y in cuts]
+                    boxes.append((min(ux, tx) + via // 2 - half, min(uy, ty) + via // 2 - half,
+                                  max(ux, tx) + via // 2 + half, max(uy, ty) + via // 2 + half))
+                    choices.append((cuts, boxes))
                 else:
-                    cell.add(_rectangle(kit, "met4", (x0, plate[1], plate[0], plate[3])))
+                    cut, pad = contact(row, column, place)
+                    cx, cy = centre(place)
+                    tie = on_plate(cx - via // 2, cy - via // 2)
+                    middle = (tie[0] - cover, tie[1] - cover, tie[0] + via + cover, tie[1] + via + cover)
+                    for way in spines(place, [pad]).values():
+                        choices.append(([cut[:2], tie], [pad, middle] + way))
+            chosen = next((choice for choice in choices if clear(choice[1])), None)
+            if chosen is None:
+                raise LayoutError(f"the dummy at row {row}, column {column} finds no room within m4.2 for its via3 tie to the bottom plate")
+            cuts, boxes = chosen
+            for x, y in cuts:
+                cell.add(_rectangle(kit, "via3", (x, y, x + via, y + via)))
+            for box in boxes:
+                metal(DUMMY, box)
 
-        # spine along the edge, which is the terminal, at least as long as
-        # the columns it serves are wide
-        served = [margin + column * (place_w + channel) for entry in own for column in entry["columns"]]
-        left = min([entry["x"][0] for entry in own] + served)
-        right = max([entry["x"][1] for entry in own] + [x + place_w for x in served])
-        level = height - track // 2 if at_top else track // 2
-        cell.add(
-            strap_path(kit, "met4", [(left * kit.DBU, level * kit.DBU), (right * kit.DBU, level * kit.DBU)],
-                       track * kit.DBU, ends="flush")
-        )
-        spine = (left, level - track // 2, right, level + track // 2)
-        terminals[net] = ("met4", tuple(round(value * kit.DBU, 6) for value in spine))
-
-    # Dummy top plates tie to the bottom plate through via3 in the row gap
-    # below them, or above for the bottom row. Two dummies facing across one
-    # gap share a single via.
-    ties = {}
-    for (row, column), unit in placed.items():
-        if unit["letter"] != DUMMY:
-            continue
-        if count_rows == 1:
-            raise LayoutError(f"dummy at row 0, column {column} has no row gap for its via3 tie; use two rows or more")
-        gap = row if row < count_rows - 1 else row - 1
-        ties.setdefault((column, gap), []).append(row)
-    for (column, gap), members in sorted(ties.items()):
-        above = placed[gap, column]
-        below = placed[gap + 1, column]
-        geometry = placed[members[0], column]["geometry"]
-        capm = placed[members[0], column]["capm"]
-        vx = capm[0] + (geometry.w - via) // 2 // grid * grid
-        if len(members) == 2:
-            vy = below["capm"][3] + (above["capm"][1] - below["capm"][3] - via) // 2 // grid * grid
-            pad = (vx - via_cover, below["plate"][3], vx + via + via_cover, above["plate"][1])
-        elif members[0] == gap:
-            vy = above["capm"][1] - via_gap - via
-            pad = (vx - via_cover, vy - via_cover, vx + via + via_cover, above["plate"][1])
-        else:
-            vy = below["capm"][3] + via_gap
-            pad = (vx - via_cover, below["plate"][3], vx + via + via_cover, vy + via + via_cover)
-        cell.add(_rectangle(kit, "via3", (vx, vy, vx + via, vy + via)))
-        cell.add(_rectangle(kit, "met4", pad))
+    # Contacts and spines of one capacitor on a unit shorter than about 1.2 um leave notches
+    # narrower than m4.2 between them; closing each net's met4 by m4.2 fills them.
+    number, datatype = kit.LAYERS["met4"]
+    for letter, polygons in shapes.items():
+        grown = gdstk.offset(polygons, space / 2 * kit.DBU, join="miter", layer=number, datatype=datatype)
+        shapes[letter] = gdstk.offset(grown, -space / 2 * kit.DBU, join="miter", layer=number, datatype=datatype)
+        cell.add(*shapes[letter])
+    check_spacing(kit, shapes, space)
 
     # a strip of the bottom plate at the left edge where via2 can land
     strip = margin - rule_nm(kit, "capm.8")
