@@ -2,13 +2,15 @@
 .include $ROOT/build/sky130/counter_params.sp
 .include $ROOT/benches/counter_stimulus.sp
 
-Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter
+Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter
 
 * levels the control script reads from nodes
 Vpar_swing par_swing 0 {swing}
 Vpar_lo par_lo 0 {v_gain_lo}
 Vpar_hi par_hi 0 {v_gain_hi}
 Vpar_tx par_tx 0 {tx_ns}
+Vpar_prime par_prime 0 {prime_cycles}
+Vpar_cas par_cas 0 {v_cas}
 Bpar_temp par_temp 0 v=temper
 
 * every run starts from INT and CASN set here
@@ -36,6 +38,8 @@ let v_hi = 0
 let temp_c = 0
 let cycle = 0
 let t_phase = 0
+let h_phase = 0
+let primed = 0
 let mid = 0
 
 let targets = vector(4)
@@ -61,6 +65,8 @@ let t_0 = 0
 let t_a = 0
 let t_b = 0
 let t_c = 0
+let t_h = 0
+let t_stop = 0
 let r_start = 0
 let r_step = 0
 let r_casn = 0
@@ -127,6 +133,18 @@ let set_warm[1] = 1
 let set_warm[2] = 2
 let set_warm[3] = 3
 let set_warm[4] = 3
+
+* The middle level of each setting, the first measured, starts CASN low and
+* counts this many times first. The held CASN gives or takes only what the
+* cascode carries beyond the transfer's own charge, so where the step is small
+* it settles over tens of counts; from below the cascode brings it up fastest.
+let set_settle = vector(5)
+let set_settle[0] = 2
+let set_settle[1] = 2
+let set_settle[2] = 20
+let set_settle[3] = 40
+let set_settle[4] = 60
+let casn_low = 0
 let mid_casn = 0
 let chain_last = 0
 let skip = 0
@@ -135,16 +153,18 @@ let y1 = 0
 let x2 = 0
 let y2 = 0
 let target_n = 0
+let tolerance = 0
 let r_step_uv = 0
 
-* frame start-up, which lasted 6 to 9 counts at the 1000-step setting
+* frame start-up after the RST_INT cycles that set CASN
 let frame_largest = 24
 let frame_counts = 0
-let frame_phase = 4.7e-9
+let frame_phase = 1.9e-9
 let frame_ns = 0
 let t_end = 0
 let frame_count = 0
 let t_count = 0
+let t_top = 0
 let m_count = 0
 let m_last = 0
 let frame_uv = 0
@@ -157,14 +177,19 @@ let v_lo = v(par_lo)
 let v_hi = v(par_hi)
 let temp_c = v(par_temp)
 let cycle = (5 + v(par_tx))*1e-9
+let primed = v(par_prime)
 
-* INT is sampled at the end of each transfer. At 1 ns into the cycle INC is
-* still precharging at slow_hot (1.35 V), and the extracted INC has 1.4 fF of
-* wiring to INT, so a sample there follows INC's edge.
-let t_phase = (4.8 + v(par_tx))*1e-9
+* INT is read where SEL reads it, 1.9 ns into the cycle after a transfer. CAS is
+* low there and INC is precharged to VDD in every cycle, counted or not, so
+* INC's wiring to INT couples the same charge into every reading.
+let t_phase = cycle + frame_phase
+
+* headroom at the end of a transfer, 50 ps before CAS starts to fall
+let h_phase = (4.45 + v(par_tx))*1e-9
 let mid = supply - swing/2
 let x_max = supply - 0.2
-let casn_ic = v(v_cas) - 0.6
+let casn_ic = v(par_cas) - 0.6
+let casn_low = v(par_cas) - 0.85
 destroy all
 echo "counter_corner $&temp_c $&supply $&swing"
 
@@ -173,13 +198,12 @@ echo "counter_corner $&temp_c $&supply $&swing"
 
 while done = 0
 
-  * A frame from its start at the 10-, 100- and 1000-step settings: RST_INT
-  * holds INT at VDD while an operating point finds where CASN idles, then
-  * both are released into a run of counted cycles. INT is sampled 50 ps before
-  * CNT falls, where INC sits at V_GAIN in every counted cycle, the first one
-  * included, so INC's coupling to INT is the same from the top of the frame on.
-  * The run stops two counts past the bottom of the swing or at frame_largest
-  * counts, and counter_post.py cuts it where the steps have settled.
+  * A frame from its start at the 10-, 100- and 1000-step settings: CASN
+  * starts at VSS, as after a long idle, RST_INT holds INT at VDD through
+  * prime_cycles counted cycles that bring CASN to its counting level, and the
+  * frame counts once a cycle from the read after RST_INT falls. The run stops
+  * two counts past the bottom of the swing or at frame_largest counts, and
+  * counter_post.py cuts it where the steps have settled.
   if stage = 3
     if set_ok[setting] = 1
       if setting = 1
@@ -196,28 +220,28 @@ while done = 0
       if frame_counts > frame_largest
         let frame_counts = frame_largest
       end
+      let int_ic = supply
+      let casn_ic = 0
       alterparam v_gain = $&vg
-      reset
-      alter vrst_int dc = $&supply
-      op
-      let int_ic = v(xdut.int)
-      let casn_ic = v(xdut.casn)
-      destroy all
+      alterparam prime = 1
       alterparam int_start = $&int_ic
       alterparam casn_start = $&casn_ic
       reset
-      let t_end = frame_counts*cycle + frame_phase
-      tran 20p $&t_end 0 20p
+      let t_top = primed*cycle + frame_phase
+      let t_end = t_top + frame_counts*cycle
+      let t_stop = t_end + 0.1e-9
+      tran 20p $&t_stop 0 20p
+      alterparam prime = 0
 
       * meas keeps about seven digits, so INT is measured from int_ic
       let dint = v(xdut.int) - int_ic
-      meas tran m_f find dint at=$&frame_phase > counter_meas.txt
+      meas tran m_f find dint at=$&t_top > counter_meas.txt
       let m_last = m_f
       let frame_ns = frame_phase*1e9
       echo "counter_frame $name $&vg $&casn_ic $&frame_ns $&frame_counts"
       let frame_count = 1
       while frame_count <= frame_counts
-        let t_count = frame_count*cycle + frame_phase
+        let t_count = t_top + frame_count*cycle
         meas tran m_f find dint at=$&t_count > counter_meas.txt
         let m_count = m_f
         let frame_uv = (m_last - m_count)*1e6
@@ -251,6 +275,11 @@ while done = 0
   if stage = 1
     let ystar = ln(swing/targets[t])
     let warm = 2
+
+    * where the step is small CASN follows V_GAIN slowly, so a trial counts longer
+    if targets[t] > 30
+      let warm = 20
+    end
     let int_ic = mid + (warm + 1.5)*swing/targets[t]
 
     * bracket: the highest V_GAIN whose step is above the target and the
@@ -324,14 +353,22 @@ while done = 0
     let vg = set_vg[setting]
     let warm = set_warm[setting]
     if level = 5
-      let warm = 2
+      let warm = set_settle[setting]
     end
     let int_ic = supply - level*swing/10 + (warm + 1 + level/10)*set_step[setting]
+
+    * the top level starts at VDD, as a frame does, not above it
+    if int_ic > supply
+      let int_ic = supply
+    end
 
     * CASN from where the neighbouring level left it
     if retry = 0
       if level = 5
         let casn_ic = set_casn[setting]
+        if set_settle[setting] > 2
+          let casn_ic = casn_low
+        end
       end
       if level = 4 | level = 6
         let casn_ic = mid_casn
@@ -358,38 +395,42 @@ while done = 0
   let t_0 = (warm - 1)*cycle + t_phase
   let t_a = t_0 + cycle
   let t_b = t_a + cycle
-  let t_1 = cycle
-  let t_c = (warm + 1)*cycle
-  tran 20p $&t_b 0 20p
+  let t_1 = t_phase
+  let t_c = t_a
+  let t_h = (warm + 1)*cycle + h_phase
+  let t_stop = t_b + 0.1e-9
+  tran 20p $&t_stop 0 20p
   let dint = v(xdut.int) - int_ic
   meas tran m_0 find dint at=$&t_0 > counter_meas.txt
   meas tran m_a find dint at=$&t_a > counter_meas.txt
   meas tran m_b find dint at=$&t_b > counter_meas.txt
   meas tran m_c0 find v(xdut.casn) at=$&t_0 > counter_meas.txt
   meas tran m_ca find v(xdut.casn) at=$&t_a > counter_meas.txt
+  meas tran m_cb find v(xdut.casn) at=$&t_b > counter_meas.txt
   meas tran m_c1 find v(xdut.casn) at=$&t_1 > counter_meas.txt
   meas tran m_casn find v(xdut.casn) at=$&t_c > counter_meas.txt
-  meas tran m_hcasn find v(xdut.casn) at=$&t_b > counter_meas.txt
-  meas tran m_hinc find v(xdut.inc) at=$&t_b > counter_meas.txt
-  meas tran m_hint find v(xdut.int) at=$&t_b > counter_meas.txt
+  meas tran m_hcasn find v(xdut.casn) at=$&t_h > counter_meas.txt
+  meas tran m_hinc find v(xdut.inc) at=$&t_h > counter_meas.txt
+  meas tran m_hint find v(xdut.int) at=$&t_h > counter_meas.txt
 
   * CASN settles over several counts, roughly geometrically, and the step
   * settles with it. Where CASN still drifts, the rest of the step's approach
   * is extrapolated with the ratio of CASN's drift in the last two counts.
   * Near the bottom of the swing the cascode leaves saturation and CASN follows
   * INT down, which is part of the step and no settling, so there the step is
-  * taken as measured.
+  * taken as measured. So is a coarse step: its transfer sets CASN anew every
+  * count, and CASN's small drift there follows INT down the swing.
   let s_1 = m_0 - m_a
   let s_2 = m_a - m_b
   let f_1 = m_ca - m_c0
-  let f_2 = m_hcasn - m_ca
+  let f_2 = m_cb - m_ca
   let correction = 0
   let ratio = 1
   if abs(f_1) > 1e-6
     let ratio = f_2/f_1
   end
   let settling = 0
-  if abs(f_2) > 1e-4 & ratio > 0.05 & ratio < 0.95 & m_hint - m_hcasn > 0.15
+  if abs(f_2) > 5e-6 & abs(f_2) > 0.02*s_2 & ratio > 0.05 & ratio < 0.95 & m_hint - m_hcasn > 0.15
     let settling = 1
     let correction = (s_1 - s_2)*ratio/(1 - ratio)
   end
@@ -454,7 +495,13 @@ while done = 0
     let target_n = targets[t]
     let r_step_uv = r_step*1e6
     echo "counter_trial $&target_n $&vg $&r_step_uv"
-    if abs(y - ystar) < 0.01
+    * The fine settings are found to 3 %, since a trial there carries some of
+    * its neighbour's CASN; the staircases then measure the step they have.
+    let tolerance = 0.01
+    if target_n > 30
+      let tolerance = 0.03
+    end
+    if abs(y - ystar) < tolerance
       let cal_vg[t] = vg
       let cal_step[t] = r_step
       let cal_casn[t] = r_casn
@@ -463,7 +510,7 @@ while done = 0
       echo "counter_cal $&target_n $&vg $&r_step_uv"
       echo "v_gain_$&target_n = $&vg"
     end
-    if cal_ok[t] = 1 | iteration >= 8
+    if cal_ok[t] = 1 | iteration >= 12
       let t = t + 1
       let iteration = 0
     end

@@ -3,7 +3,7 @@
 
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -183,14 +183,14 @@ def parse(text):
     return Run(temp, supply, swing, calibrated, levels, frames)
 
 
-def step_profile(levels, top, bottom):
+def step_profile(levels, top, bottom, smallest=SMALLEST_STEP):
     """Knots over the swing and the step there; the step is linear between knots."""
     ordered = sorted(levels.values(), key=lambda level: level.middle)
     steps = np.array([level.step for level in ordered])
     if np.any(steps <= 0):
         raise PostError("a step is not positive, so the staircase never reaches full swing")
-    if np.any(steps < SMALLEST_STEP):
-        raise PostError(f"a step of {np.min(steps) * 1e6:.2f} uV is below {SMALLEST_STEP * 1e6:g} uV, "
+    if np.any(steps < smallest):
+        raise PostError(f"a step of {np.min(steps) * 1e6:.2f} uV is below {smallest * 1e6:g} uV, "
                         "too close to the short form's resolution to tell from one that reverses")
     middles = np.array([level.middle for level in ordered])
     if np.any(np.diff(middles) <= 0):
@@ -202,9 +202,9 @@ def step_profile(levels, top, bottom):
     return knots, np.interp(knots, middles, steps)
 
 
-def count_curve(levels, top, bottom):
+def count_curve(levels, top, bottom, smallest=SMALLEST_STEP):
     """Counts to fall from top to each knot, exact for a step linear between knots."""
-    knots, steps = step_profile(levels, top, bottom)
+    knots, steps = step_profile(levels, top, bottom, smallest)
     widths = np.diff(knots)
     lower, upper = steps[:-1], steps[1:]
     even = np.abs(upper - lower) <= 1e-12 * lower
@@ -216,6 +216,23 @@ def count_curve(levels, top, bottom):
 
 def steps_to_swing(levels, top, bottom):
     return float(count_curve(levels, top, bottom)[2][0])
+
+
+def fewest_steps_to_swing(levels, top, bottom):
+    """Steps to full swing with every step taken one resolution larger.
+
+    The highest V_GAIN of the range is set for 1000 steps at the slowest corner, so at
+    fast_cold its step can lie within a few resolutions of zero. Counted this way a step the
+    short form resolves only roughly still gives a count that the true one can only exceed.
+    """
+    for index, level in levels.items():
+        if level.step <= RESOLUTION:
+            raise PostError(f"a step of {level.step * 1e6:.2f} uV at level {index} is not above the "
+                            f"short form's resolution of {RESOLUTION * 1e6:g} uV")
+    # each count keeps its middle, where the step was measured
+    larger = {index: replace(level, step=level.step + RESOLUTION, start=level.start + RESOLUTION / 2)
+              for index, level in levels.items()}
+    return float(count_curve(larger, top, bottom, smallest=2 * RESOLUTION)[2][0])
 
 
 def staircase(levels, top, bottom):
@@ -305,7 +322,7 @@ def thermal_voltage(temp_c):
 def figures(run):
     found = {}
     found["steps_coarse"] = steps_to_swing(run.levels["lo"], run.top, run.bottom)
-    found["steps_fine"] = steps_to_swing(run.levels["hi"], run.top, run.bottom)
+    found["steps_fine"] = fewest_steps_to_swing(run.levels["hi"], run.top, run.bottom)
     for name in FRAMED:
         found[f"inl_{name}"] = inl(run.levels[name], run.frames[name].steps, run.top, run.bottom)
     found["inl_steps"] = max(found["inl_10"], found["inl_100"], found["inl_1000"])

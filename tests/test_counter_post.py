@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ravic import build
@@ -45,7 +46,7 @@ post = load_post()
 def test_constant_steps(tmp_path):
     found = figures(tmp_path, "constant")
     assert found["steps_coarse"] == pytest.approx(8, abs=1e-6)
-    assert found["steps_fine"] == pytest.approx(2000, abs=1e-3)
+    assert found["steps_fine"] == pytest.approx(1.0 / 510e-6, rel=1e-5)
     assert found["inl_steps"] == pytest.approx(0, abs=1e-6)
     assert found["eq3_error_pct"] == pytest.approx(0, abs=1e-3)
 
@@ -168,24 +169,43 @@ def test_frame_that_never_settles_fails():
 
 # resolution of the short form
 
-def test_step_just_over_the_smallest(tmp_path):
+def test_highest_v_gain_step_just_over_the_resolution(tmp_path):
+    # counted one resolution larger, so steps_fine can only be exceeded
     found = figures(tmp_path, "hi_step_over")
-    assert found["steps_fine"] == pytest.approx(1.0 / 50.1e-6, rel=1e-5)
+    assert found["steps_fine"] == pytest.approx(1.0 / 20.1e-6, rel=1e-5)
+
+
+def test_fewest_steps_by_hand():
+    # a step falling linearly from 100 uV at the top to 60 uV at the bottom, counted 10 uV larger
+    top, bottom = 1.62, 0.62
+    levels = {index: post.Level(0.45, top - 0.1 * index + 0.5 * step, step, 0.5, 0.3, top)
+              for index, step in enumerate(np.linspace(100e-6, 60e-6, 11))}
+    count = post.fewest_steps_to_swing(levels, top, bottom)
+    knots = sorted(level.middle for level in levels.values())
+    slope = (110e-6 - 70e-6) / (knots[-1] - knots[0])
+    by_hand = np.log(110e-6 / 70e-6) / slope
+    by_hand += (top - knots[-1]) / 110e-6 + (knots[0] - bottom) / 70e-6
+    assert count == pytest.approx(by_hand, rel=1e-9)
+    assert count < post.steps_to_swing(levels, top, bottom)
+
+
+def test_fine_step_just_over_the_smallest(tmp_path):
+    assert "inl_1000" in figures(tmp_path, "fine_step_over")
 
 
 def test_extrapolated_settling_just_under_the_limit(tmp_path):
     # 49.9 uV on one level and -49.9 uV on another
-    assert figures(tmp_path, "drift_under")["steps_fine"] == pytest.approx(2000, abs=1e-3)
+    assert figures(tmp_path, "drift_under")["steps_fine"] == pytest.approx(1.0 / 510e-6, rel=1e-5)
 
 
 def test_repeated_runs_are_read_past(tmp_path):
-    assert figures(tmp_path, "with_retries")["steps_fine"] == pytest.approx(2000, abs=1e-3)
+    assert figures(tmp_path, "with_retries")["steps_fine"] == pytest.approx(1.0 / 510e-6, rel=1e-5)
 
 
 # inputs that must fail with no figure
 
 @pytest.mark.parametrize("case", ["missing_level", "garbled", "no_cal_30", "negative_step",
-                                  "hi_step_under", "hi_small_top", "hi_small_bottom",
+                                  "hi_step_under", "hi_small_top", "hi_small_bottom", "fine_step_under",
                                   "drift_past_high", "drift_past_low",
                                   "drift_missing", "drift_garbled", "drift_twice",
                                   "frame_missing", "frame_count_missing", "frame_count_garbled",
@@ -265,16 +285,16 @@ def fine_count(tmp_path, options, max_step):
         "* counter tolerance check",
         f".include {params}",
         f".include {ROOT / 'benches' / 'counter_stimulus.sp'}",
-        "Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter",
+        "Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter",
         ".ic v(xdut.int)=1.3",
         f".options {options} noinit",
         ".control",
         "set num_threads=1",
         f"alterparam v_gain = {v_gain}",
         "reset",
-        f"tran {max_step} 41n 0 {max_step}",
-        "meas tran start find v(xdut.int) at=31n",
-        "meas tran end find v(xdut.int) at=41n",
+        f"tran {max_step} 42n 0 {max_step}",
+        "meas tran start find v(xdut.int) at=31.9n",
+        "meas tran end find v(xdut.int) at=41.9n",
         "let fine_step_uv = (start - end)*1e6",
         "print fine_step_uv",
         ".endc",
@@ -287,7 +307,7 @@ def fine_count(tmp_path, options, max_step):
 def test_short_form_resolves_ten_microvolts(tmp_path):
     deck = (ROOT / "benches" / "counter.sp").read_text()
     options = re.search(r"^\.options (reltol=.*)$", deck, re.M).group(1)
-    max_step = re.search(r"^  tran (\S+) \$&t_b 0 (\S+)$", deck, re.M)
+    max_step = re.search(r"^  tran (\S+) \$&t_stop 0 (\S+)$", deck, re.M)
     assert max_step.group(1) == max_step.group(2)
     values = dict(item.split("=") for item in options.split())
     tighter = " ".join(f"{name}={float(value) / 10:g}" for name, value in values.items())
@@ -331,13 +351,14 @@ def settled_step(tmp_path, corner, params, v_gain, start):
     """Mean step of the last counts of a long run of counts from INT at start."""
     bench = build.read_sizing("sky130")["counter_bench"]
     cycle = (5 + float(bench["tx_ns"])) * 1e-9
-    phase = (4.8 + float(bench["tx_ns"])) * 1e-9
+    # read 1.9 ns into the cycle after each count, as SEL reads
+    phase = cycle + 1.9e-9
     first = SETTLED_CYCLES - STEADY_COUNTS - 1
     deck = "\n".join([
         "* counter long count",
         f".include {params}",
         f".include {ROOT / 'benches' / 'counter_stimulus.sp'}",
-        "Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter",
+        "Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter",
         # CASN from below, where the cascode brings it up within a few tens of counts
         f".ic v(xdut.int)={start} v(xdut.casn)={{v_cas - 0.65}}",
         ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18 noinit",
@@ -345,7 +366,7 @@ def settled_step(tmp_path, corner, params, v_gain, start):
         "set num_threads=1",
         f"alterparam v_gain = {v_gain}",
         "reset",
-        f"tran 20p {(SETTLED_CYCLES - 1) * cycle + phase:.6g} 0 20p",
+        f"tran 20p {(SETTLED_CYCLES - 1) * cycle + phase + 0.1e-9:.6g} 0 20p",
         f"meas tran first find v(xdut.int) at={first * cycle + phase:.6g}",
         f"meas tran last find v(xdut.int) at={(SETTLED_CYCLES - 1) * cycle + phase:.6g}",
         f"let settled_step_uv = (first - last)/{STEADY_COUNTS}*1e6",
@@ -359,13 +380,13 @@ def settled_step(tmp_path, corner, params, v_gain, start):
 
 
 def test_short_form_settles_where_the_step_is_small(tmp_path):
-    # 40 mV past the datasheet's top, where the schematic's step is near 100 uV at fast_cold
-    v_gain = float(build.read_sizing("sky130")["counter_bench"]["v_gain_hi"]) + 0.04
+    # 40 mV under the datasheet's top, where the schematic's step is near 100 uV at fast_cold
+    v_gain = float(build.read_sizing("sky130")["counter_bench"]["v_gain_hi"]) - 0.04
     params, levels = fine_staircase(tmp_path, "fast_cold", v_gain)
     for level in (5, 2):
         start, step = levels[level]
-        assert 50e-6 < step < 300e-6
         settled = settled_step(tmp_path / f"long_{level}", "fast_cold", params, v_gain,
                                start + (SETTLED_CYCLES - STEADY_COUNTS - 0.5) * step)
         print(f"level {level}: short form {step * 1e6:.2f} uV, long count {settled * 1e6:.2f} uV")
+        assert 50e-6 < settled < 300e-6
         assert abs(step - settled) < 10e-6
