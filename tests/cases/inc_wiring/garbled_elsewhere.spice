@@ -1,0 +1,6 @@
+* a value off INC that is no number
+.subckt charge_counter RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS
+XCINC INC VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
+C1 INC VSS 1f
+C2 INT VSS 1..5f
+.ends

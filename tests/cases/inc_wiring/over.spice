@@ -1,0 +1,6 @@
+* 5.05 fF on INC, 10.1 % of a 50 fF C_INC
+.subckt charge_counter RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS
+XCINC INC VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=1
+C1 INC VSS 4f
+C2 Q INC 1.05f
+.ends
