@@ -1,0 +1,7 @@
+* nfet_01v8 without its delvto line
+.subckt sky130_fd_pr__nfet_01v8 d g s b mult=1
+.param l = 1 w = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l} w = {w}
+.model nshort_model.1 nmos
+.ends sky130_fd_pr__nfet_01v8
