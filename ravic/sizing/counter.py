@@ -47,14 +47,18 @@ FIXED = {"w_pd": 1.0, "l_cas": 0.5, "l_rst": 2.0, "l_sel": 0.5}
 # M_TX 1.2 U_T of headroom at the bottom of the swing, and the cascode at
 # 1.2 um, whose CASN settled too slowly at the fine end for the short form in
 # six of nine runs and whose INL was 2.2 steps or more in the other three.
+# With the pulsed cascode the INL at slow_hot falls from 2.9 to 1.6 steps on
+# the schematic as V_TX goes from 0.95 to 0.92 V, while the coarse end rises
+# from 8.5 to 9.3 steps, so the grid sits lower than before. On the extracted
+# layout the coarse end reaches 10 steps near V_TX = 0.91 V.
 SIZINGS = (
-    {"w_tx": 0.42, "l_tx": 0.5, "w_cas": 0.6},
     {"w_tx": 0.42, "l_tx": 0.8, "w_cas": 0.6},
 )
-V_TX_GRID = (0.93, 0.94, 0.95)
-V_CAS_GRID = (1.07, 1.08, 1.09, 1.10)
+V_TX_GRID = (0.91, 0.915, 0.92)
+V_CAS_GRID = (1.06, 1.07, 1.08)
 TX_NS = 5.0
-SEARCH_V_GAIN = (0.0, 0.42)
+PRIME_CYCLES = 16
+SEARCH_V_GAIN = (0.0, 0.455)
 
 # limits of the study: the locked rows and the 4 U_T of headroom at slow_hot
 HEADROOM_UT = 4.0
@@ -111,7 +115,7 @@ def extract(folder, sizes):
         f'schematic = "{where}/{{cell}}.spice"',
         "[[cell]]",
         f'name = "{CELL}"',
-        'ports = "RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS"',
+        f'ports = "{cell_ports()}"',
     ]) + "\n")
     checked = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs,pex", "--out", str(folder / "signoff")],
                              cwd=ROOT, capture_output=True, text=True)
@@ -123,6 +127,15 @@ def extract(folder, sizes):
     if extracted.returncode != 0 or not netlist.is_file():
         raise StudyError(f"{folder}: extraction failed\n{extracted.stdout[-2000:]}{extracted.stderr[-2000:]}")
     return netlist
+
+
+def cell_ports():
+    """The counter's port order, from its subcircuit line."""
+    for line in (ROOT / "circuits" / f"{CELL}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", CELL]:
+            return " ".join(fields[2:])
+    raise StudyError(f"circuits/{CELL}.spice has no .subckt {CELL} line")
 
 
 def write_params(folder, bias):
@@ -170,7 +183,7 @@ def empty_cycle_drift(folder, corner, netlist, bias, level):
         "* counter empty cycle",
         f".include {params}",
         f".include {STIMULUS}",
-        "Xdut RST_INC Q CNT TX RST_INT V_GAIN V_CAS SEL COL VDD VSS charge_counter",
+        f"Xdut {cell_ports()} charge_counter",
         f".ic v(xdut.int)={level:.6g}",
         ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18 noinit",
         ".control",
@@ -274,7 +287,8 @@ def main(argv=None):
     # bias plane at slow_hot, for each sizing
     jobs = {}
     for name, v_tx, v_cas in itertools.product(netlists, V_TX_GRID, V_CAS_GRID):
-        bias = {"v_tx": v_tx, "v_cas": v_cas, "tx_ns": TX_NS, "v_gain_lo": low, "v_gain_hi": high}
+        bias = {"v_tx": v_tx, "v_cas": v_cas, "tx_ns": TX_NS, "v_gain_lo": low, "v_gain_hi": high,
+                "prime_cycles": PRIME_CYCLES}
         folder = work / name / f"plane_tx{v_tx:g}_cas{v_cas:g}"
         jobs[(name, v_tx, v_cas)] = pool.submit(run_bench, folder, slow, netlists[name], bias)
     plane = {key: job.result() for key, job in jobs.items()}
@@ -293,7 +307,8 @@ def main(argv=None):
         raise StudyError("no sizing gave a usable bias plane")
     margin, name, v_tx, v_cas = max(choices)
     sizes, netlist = by_name[name], netlists[name]
-    bias = {"v_tx": float(v_tx), "v_cas": float(v_cas), "tx_ns": TX_NS, "v_gain_lo": low, "v_gain_hi": high}
+    bias = {"v_tx": float(v_tx), "v_cas": float(v_cas), "tx_ns": TX_NS, "v_gain_lo": low, "v_gain_hi": high,
+            "prime_cycles": PRIME_CYCLES}
 
     # every corner at the chosen bias, for the V_GAIN range
     checks = {corner: pool.submit(run_bench, work / name / f"check_{corner}", spec, netlist, bias)
