@@ -21,6 +21,10 @@ LEVELS = 11
 RESOLUTION = 10e-6
 SMALLEST_STEP = 5 * RESOLUTION
 LARGEST_CORRECTION = 5 * RESOLUTION
+
+# A coarser step is resolved to the same share of itself, 1 %, so its
+# extrapolation may grow with it: 5 % of the step, 50 uV at a 1 mV step.
+LARGEST_CORRECTION_SHARE = 0.05
 BOLTZMANN_EV = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 
@@ -165,7 +169,7 @@ def parse(text):
             if (name, index) not in corrections:
                 raise PostError(f"level {index} of setting {name} has no counter_drift line")
             level.correction = corrections[(name, index)]
-            if abs(level.correction) > LARGEST_CORRECTION:
+            if abs(level.correction) > max(LARGEST_CORRECTION, LARGEST_CORRECTION_SHARE * level.step):
                 raise PostError(f"CASN had not settled at level {index} of setting {name}: "
                                 f"{level.correction * 1e6:.1f} uV of the step extrapolated")
     frames = {}

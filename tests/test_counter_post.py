@@ -198,6 +198,11 @@ def test_extrapolated_settling_just_under_the_limit(tmp_path):
     assert figures(tmp_path, "drift_under")["steps_fine"] == pytest.approx(1.0 / 510e-6, rel=1e-5)
 
 
+def test_coarse_settling_just_under_its_share(tmp_path):
+    # 499.9 uV of a 10 mV step, under 5 % of it though far over 50 uV
+    assert "inl_100" in figures(tmp_path, "drift_coarse_under")
+
+
 def test_repeated_runs_are_read_past(tmp_path):
     assert figures(tmp_path, "with_retries")["steps_fine"] == pytest.approx(1.0 / 510e-6, rel=1e-5)
 
@@ -206,7 +211,7 @@ def test_repeated_runs_are_read_past(tmp_path):
 
 @pytest.mark.parametrize("case", ["missing_level", "garbled", "no_cal_30", "negative_step",
                                   "hi_step_under", "hi_small_top", "hi_small_bottom", "fine_step_under",
-                                  "drift_past_high", "drift_past_low",
+                                  "drift_past_high", "drift_past_low", "drift_coarse_past",
                                   "drift_missing", "drift_garbled", "drift_twice",
                                   "frame_missing", "frame_count_missing", "frame_count_garbled",
                                   "frame_count_twice", "frame_count_beyond", "frame_twice", "frame_garbled",
