@@ -5,10 +5,12 @@ level: INC is reset to VSS, TX carries V_GAIN during the count and V_TX during t
 switch holds M_TX's drain at V_R during the count as the source of that fill. The cascode's gate is
 pulsed and closed by Q like M_TX's. "reset" puts the held drain on the cascode's source, so CASN
 is reset in every count. "split" puts a second, weaker device with the cascode's gate between the
-two, so the cascode's source keeps its level from count to count.
+two, so the cascode's source keeps its level from count to count. "ratio" is the adopted counter
+with C_INC : C_INT = 4 : 5, run through the project's own short form.
 
     python3 -m ravic.sizing.attempts reset      step at the top, middle and bottom of the swing
     python3 -m ravic.sizing.attempts split      the same, and the spread over 20 mismatch samples
+    python3 -m ravic.sizing.attempts ratio      equation (3)'s slope at tt and slow_hot against 0.8
 """
 
 import argparse
@@ -162,12 +164,40 @@ def spread(kind, target, jobs, corner_name="tt"):
     return v_gain, float(steps.mean()), float(steps.std(ddof=1) / steps.mean())
 
 
+# the ratio attempt's bias, in V
+RATIO_BIAS = {"v_tx": 0.85, "v_cas": 1.05, "tx_ns": 5.0, "v_gain_lo": 0.0, "v_gain_hi": 0.455, "prime_cycles": 16}
+
+
+def ratio_slopes(jobs):
+    """Slope of the step against V_GAIN between the 10- and 30-step settings with C_INC of four units."""
+    from ravic.sizing import counter
+
+    folder = WORK / "ratio"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = counter.write_schematic(folder, {"c_inc_units": 4})
+    corners = runner.corners()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {name: pool.submit(counter.run_bench, folder / name, corners[name], netlist, RATIO_BIAS)
+                for name in ("tt", "slow_hot")}
+        found = {name: run.result() for name, run in runs.items()}
+    slopes = {}
+    for name, figures in found.items():
+        if "v_gain_10" not in figures or "v_gain_30" not in figures:
+            raise AttemptError(f"ratio at {name}: the 10- and 30-step settings did not calibrate")
+        slopes[name] = (1 / 10 - 1 / 30) / (figures["v_gain_30"] - figures["v_gain_10"])
+    return slopes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("topology", choices=sorted(SIZES))
+    parser.add_argument("topology", choices=sorted(SIZES) + ["ratio"])
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:
+        if args.topology == "ratio":
+            for name, slope in ratio_slopes(args.jobs).items():
+                print(f"ratio at {name}: slope {slope:.3f} V/V against 0.8, {(slope / 0.8 - 1) * 100:+.1f} %")
+            return 0
         v_gain, (top, middle, bottom) = swing_profile(args.topology)
         print(f"{args.topology} at tt, V_GAIN {v_gain:.4f} V: step {top * 1e6:.2f} / {middle * 1e6:.2f} / "
               f"{bottom * 1e6:.2f} uV at the top, middle and bottom, bottom against top {(bottom / top - 1) * 100:+.2f} %")
