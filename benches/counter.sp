@@ -130,9 +130,9 @@ let set_ok = vector(5)*0
 let set_warm = vector(5)
 let set_warm[0] = 1
 let set_warm[1] = 1
-let set_warm[2] = 2
-let set_warm[3] = 3
-let set_warm[4] = 3
+let set_warm[2] = 4
+let set_warm[3] = 6
+let set_warm[4] = 6
 
 * The middle level of each setting, the first measured, starts CASN low and
 * counts this many times first. The held CASN gives or takes only what the

@@ -348,6 +348,27 @@ def figures(run):
     return found
 
 
+def calibration_only(text):
+    """eq3 from the calibration lines alone, for a run whose staircases can't be used.
+
+    eq3 needs only the 10- and 30-step settings, so a run that loses a fine
+    setting still shows a wrong C_INT. Every other row then has no figure and
+    fails in signoff as not measured.
+    """
+    calibrated = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["counter_cal"]:
+            target, v_gain, step_uv = _numbers(fields[1:], 3, line)
+            if target in calibrated:
+                raise PostError(f"setting {target:g} calibrated twice")
+            calibrated[target] = (v_gain, step_uv * 1e-6)
+    for target in (10, 30):
+        if target not in calibrated:
+            raise PostError(f"the {target}-step setting was not calibrated")
+    return {"eq3_error_pct": eq3_error_pct(calibrated)}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
@@ -364,7 +385,12 @@ def main(argv=None):
         found = figures(parse(text))
     except PostError as error:
         print(f"counter_post: {log}: {error}", file=sys.stderr)
-        return 1
+        try:
+            found = calibration_only(text)
+        except PostError as second:
+            print(f"counter_post: {log}: no eq3 either: {second}", file=sys.stderr)
+            return 1
+        print(f"counter_post: {log}: only eq3 is printed", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -217,9 +217,34 @@ def test_repeated_runs_are_read_past(tmp_path):
                                   "frame_count_twice", "frame_count_beyond", "frame_twice", "frame_garbled",
                                   "frame_of_lo", "frame_not_settled"])
 def test_bad_log_fails_without_figures(tmp_path, case):
+    # eq3 needs only the calibration, so it may stand alone; every other row is left unmeasured
+    done = run_post(tmp_path, case)
+    found = runner.figures(done.stdout)
+    assert set(found) <= {"eq3_error_pct"}
+    assert "counter_post:" in done.stderr
+    assert (done.returncode == 0) == bool(found)
+
+
+@pytest.mark.parametrize("case", ["no_cal_30", "cal_garbled"])
+def test_bad_calibration_fails_with_nothing_printed(tmp_path, case):
     done = run_post(tmp_path, case)
     assert done.returncode != 0
     assert runner.figures(done.stdout) == {}
+
+
+def test_eq3_alone_equals_the_full_figure(tmp_path):
+    text = (CASES / "constant.txt").read_text()
+    full = post.figures(post.parse(text))["eq3_error_pct"]
+    alone = post.calibration_only(text)["eq3_error_pct"]
+    assert alone == pytest.approx(full, rel=1e-12)
+    broken = text.replace("counter_level 1000 4 ", "counter_level 1000 44 ")
+    done_folder = tmp_path / "broken"
+    done_folder.mkdir()
+    (done_folder / "run.log").write_text(broken)
+    done = subprocess.run([sys.executable, str(POST), str(done_folder)], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert runner.figures(done.stdout) == {"eq3_error_pct": pytest.approx(full, rel=1e-5)}
+    assert "only eq3 is printed" in done.stderr
 
 
 def test_missing_run_log_fails(tmp_path):
@@ -385,8 +410,8 @@ def settled_step(tmp_path, corner, params, v_gain, start):
 
 
 def test_short_form_settles_where_the_step_is_small(tmp_path):
-    # 40 mV under the datasheet's top, where the schematic's step is near 100 uV at fast_cold
-    v_gain = float(build.read_sizing("sky130")["counter_bench"]["v_gain_hi"]) - 0.04
+    # 10 mV past the datasheet's top, where the schematic's step is near 100 uV at fast_cold
+    v_gain = float(build.read_sizing("sky130")["counter_bench"]["v_gain_hi"]) + 0.01
     params, levels = fine_staircase(tmp_path, "fast_cold", v_gain)
     for level in (5, 2):
         start, step = levels[level]
