@@ -10,9 +10,6 @@ LIMIT = 0.1e-3
 CYCLES = 20
 BURST = 5
 
-TAIL = ("miss: after a burst of counts CASN sits well below its idle level and the cascode "
-        "refills it from INT over many cycles, so the first empty cycles still move INT")
-
 
 @pytest.mark.parametrize("first, second", [(0.02e-3, -0.05e-3), (0.05e-3, -0.02e-3)])
 def test_largest_movement_in_either_order(first, second):
@@ -37,8 +34,7 @@ def cases():
     for corner in ("slow_hot", "tt"):
         for place in ("top", "middle", "bottom"):
             yield pytest.param(corner, place, 0, id=f"{corner}-{place}-rest")
-            yield pytest.param(corner, place, BURST, id=f"{corner}-{place}-after-burst",
-                               marks=pytest.mark.xfail(strict=True, reason=TAIL))
+            yield pytest.param(corner, place, BURST, id=f"{corner}-{place}-after-burst")
 
 
 @pytest.mark.parametrize("corner, place, counted", list(cases()))
@@ -52,6 +48,6 @@ def test_empty_cycles(corner, place, counted):
     empty = stair[counted:]
     movement = ch.largest_movement(empty)
     print(f"{corner} {place} ({empty[0]:.4f} V) after {counted} counts: largest movement "
-          f"{movement * 1e3:+.4f} mV per cycle, {(empty[-1] - empty[0]) * 1e3:+.4f} mV over {CYCLES}, "
-          f"CASN {casn[counted]:.3f} to {casn[-1]:.3f} V, ngspice {seconds:.1f} core-s")
+          f"{movement * 1e6:+.3f} uV per cycle, {(empty[-1] - empty[0]) * 1e6:+.3f} uV over {CYCLES}, "
+          f"CASN {casn[counted]:.4f} to {casn[-1]:.4f} V, ngspice {seconds:.1f} core-s")
     assert abs(movement) < LIMIT

@@ -21,7 +21,7 @@ RATIO = 0.4
 HAND_LIMIT = 0.15
 SLOPE_LIMIT = 0.20
 
-# counts that settle CASN before the one that is measured
+# counts after priming and before the one that is measured, as in a frame
 WARM = 3
 
 
@@ -95,12 +95,12 @@ def measured_step(corner, folder, v_gain, steps, netlist=ch.SCHEMATIC):
     return result
 
 
-HAND_MISS = ("miss: CNT's falling edge couples INC about 29 mV below V_GAIN through the 1 um pull-down "
-             "switches, and CASN draws about 8 mV more from INT after TX falls, so the step is 23 % above "
-             "the hand value")
+HAND_MISS = ("miss: CNT's falling edge leaves INC 29.0 mV below V_GAIN when the transfer starts, 11.6 mV of "
+             "step, and INT falls 5.8 mV more after the end of the transfer as CAS and TX fall, so the "
+             "simulated 99.68 mV is 24.9 % above the hand 79.81 mV at tt")
 
 
-@pytest.mark.xfail(strict=True, reason=HAND_MISS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=HAND_MISS)
 def test_step_against_equation_3():
     short = ch.cached_short_form("tt")
     v_gain = short.v_gain(10)

@@ -23,10 +23,12 @@ BUILD = ROOT / "build" / "characterise" / os.environ.get("PYTEST_XDIST_WORKER", 
 SETTINGS = (10, 30, 100, 1000)
 LEVELS = 11
 
-# INT is sampled 1 ns into the cycle, and the transfer's end is taken 0.2 ns before the
-# cycle ends, 50 ps before TX starts to fall.
-SAMPLE_PHASE = 1e-9
-END_OF_TRANSFER = 0.2e-9
+# INT is read 1.9 ns into the cycle, where SEL reads it: CAS is low there and INC is
+# precharged to VDD in every cycle, counted or not, so INC couples the same charge into
+# every reading. The end of a transfer is taken 0.55 ns before the cycle ends, 50 ps
+# before CAS starts to fall.
+SAMPLE_PHASE = 1.9e-9
+END_OF_TRANSFER = 0.55e-9
 
 
 class CharacteriseError(ValueError):
@@ -187,8 +189,8 @@ def fixed_gain_deck(deck, v_gain, options=None, max_step=None):
     if options is not None:
         deck = _replace_one(deck, r"^\.options\s.*reltol.*$", f".options {options}")
     if max_step is not None:
-        deck = _replace_one(deck, r"^(\s*)tran \S+ \$&t_b 0 \S+$",
-                            rf"\g<1>tran {max_step} $&t_b 0 {max_step}")
+        deck = _replace_one(deck, r"^(\s*let t_stop = t_b .*\n\s*)tran \S+ \$&t_stop 0 \S+$",
+                            rf"\g<1>tran {max_step} $&t_stop 0 {max_step}")
     return deck
 
 
@@ -262,14 +264,23 @@ class Transfer:
         return -np.diff(self.start)
 
 
+def frame_start(result):
+    """Start of the first cycle after the priming cycles, from the t_cycle and prime_cycles a deck prints."""
+    cycles = result["prime_cycles"]
+    if cycles != int(cycles) or cycles < 0:
+        raise CharacteriseError(f"{result.folder}: prime_cycles = {cycles} is not a whole count")
+    return cycles * result["t_cycle"]
+
+
 def transfer(corner, folder, v_gain, int_start, cycles, netlist=SCHEMATIC):
-    """Counted cycles from INT at int_start: INT at the sample phase, INT, INC and CASN at each transfer's end."""
+    """Counted cycles after priming at int_start: INT at each read, INT, INC and CASN at each transfer's end."""
     deck = set_params(read_deck("counter_transfer.sp"), v_gain=v_gain, int_start=int_start, cycles=cycles)
     result, seconds = timed_run(deck, corner, folder, netlists=(netlist,))
     t_cycle = result["t_cycle"]
+    first = frame_start(result)
     time, (level, inc, casn) = read_table(Path(folder) / "waves.txt", 3)
-    start = staircase(time, level, t_cycle, SAMPLE_PHASE)
-    ends = [staircase(time, wave, t_cycle, t_cycle - END_OF_TRANSFER) for wave in (level, inc, casn)]
+    start = staircase(time, level, t_cycle, SAMPLE_PHASE, first)
+    ends = [staircase(time, wave, t_cycle, t_cycle - END_OF_TRANSFER, first) for wave in (level, inc, casn)]
     if len(start) != cycles + 1 or len(ends[0]) != cycles:
         raise CharacteriseError(f"{folder}: record holds {len(start) - 1} cycles, expected {cycles}")
     return Transfer(start, *ends, seconds)
@@ -285,6 +296,7 @@ def landed_transfer(corner, folder, v_gain, step, bottom, warm, landing, attempt
     """Counted cycles whose last transfer ends with INT within `landing` of `bottom`."""
     start = bottom + (warm + 1) * step
     seconds = 0.0
+    tried = []
     for _ in range(attempts):
         result = transfer(corner, folder, v_gain, start, warm + 1)
         seconds += result.seconds
@@ -292,32 +304,48 @@ def landed_transfer(corner, folder, v_gain, step, bottom, warm, landing, attempt
         if abs(miss) <= landing:
             result.seconds = seconds
             return result
-        start -= miss
+        tried.append((start, miss))
+
+        # At the coarse settings the select gate restores only part of each priming count, so
+        # INT's end moves by more than its start; a secant through the last two runs follows that.
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            (start_before, miss_before), (start_last, miss_last) = tried[-2:]
+            start = start_last - miss_last * (start_last - start_before) / (miss_last - miss_before)
+        else:
+            start -= miss
     raise CharacteriseError(f"{folder}: INT ended {miss * 1e3:+.2f} mV from {bottom:.3f} V after {attempts} runs")
 
 
-def empty_cycles(corner, folder, v_gain, int_start, counted, cycles):
-    """INT and CASN at the sample phase through `counted` counted and then `cycles` empty cycles."""
-    deck = set_params(read_deck("counter_empty.sp"), v_gain=v_gain, int_start=int_start,
-                      counted=counted, cycles=cycles)
+def empty_cycles(corner, folder, v_gain, int_start, counted, cycles, idle=0, held=True, max_step=20e-12):
+    """INT and CASN at each read after priming, through `idle` empty, `counted` counted and `cycles` empty cycles.
+
+    held primes with INT held at int_start; otherwise RST_INT primes a frame from VDD, and
+    int_start must be the supply.
+    """
+    if not held and int_start != corner.vdd:
+        raise CharacteriseError(f"a frame primed by RST_INT starts at {corner.vdd} V, not {int_start} V")
+    deck = set_params(read_deck("counter_empty.sp"), v_gain=v_gain, int_start=int_start, held=int(held),
+                      idle=idle, counted=counted, cycles=cycles, max_step=max_step)
     result, seconds = timed_run(deck, corner, folder)
     t_cycle = result["t_cycle"]
+    first = frame_start(result)
     time, (level, casn) = read_table(Path(folder) / "waves.txt", 2)
-    stair = staircase(time, level, t_cycle, SAMPLE_PHASE)
-    if len(stair) != counted + cycles + 1:
-        raise CharacteriseError(f"{folder}: record holds {len(stair) - 1} cycles, expected {counted + cycles}")
-    return stair, staircase(time, casn, t_cycle, SAMPLE_PHASE), seconds
+    stair = staircase(time, level, t_cycle, SAMPLE_PHASE, first)
+    total = idle + counted + cycles
+    if len(stair) != total + 1:
+        raise CharacteriseError(f"{folder}: record holds {len(stair) - 1} cycles, expected {total}")
+    return stair, staircase(time, casn, t_cycle, SAMPLE_PHASE, first), seconds
 
 
 def long_form(corner, folder, v_gain, overrun, phase=SAMPLE_PHASE):
-    """INT at `phase` of every cycle from VDD until it is `overrun` below the bottom."""
+    """INT at `phase` of every cycle of a frame from its first read after RST_INT until `overrun` below the bottom."""
     deck = set_params(read_deck("counter_long.sp"), v_gain=v_gain, overrun=overrun)
     result, seconds = timed_run(deck, corner, folder)
     time, (level,) = read_table(Path(folder) / "int.txt", 1)
     bottom = corner.vdd - bench_params()["swing"]
     if level[-1] > bottom - overrun / 2:
         raise CharacteriseError(f"{folder}: INT ended at {level[-1]:.4f} V, above the bottom {bottom:.4f} V")
-    return staircase(time, level, result["t_cycle"], phase), seconds
+    return staircase(time, level, result["t_cycle"], phase, frame_start(result)), seconds
 
 
 # waveform files
@@ -449,6 +477,16 @@ def largest_movement(levels):
         raise CharacteriseError("need two or more finite levels")
     moves = np.diff(levels)
     return float(moves[int(np.argmax(np.abs(moves)))])
+
+
+def movement(stair, first, cycles):
+    """Signed change of INT from read `first` to the read `cycles` cycles later."""
+    stair = np.asarray(stair, dtype=float)
+    if stair.ndim != 1 or not np.all(np.isfinite(stair)):
+        raise CharacteriseError("staircase must hold finite levels")
+    if cycles < 1 or first < 0 or first + cycles >= len(stair):
+        raise CharacteriseError(f"reads {first} and {first + cycles} are not both in a staircase of {len(stair)}")
+    return float(stair[first + cycles] - stair[first])
 
 
 def _falling(stair):
