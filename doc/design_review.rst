@@ -15,8 +15,8 @@ The plan went through one design review before any design work. Its reviewers ha
    * - O1
      - At slow_hot an empty cycle lifted INT by 1.6 mV at INT = 0.63 V, because TX reached M_TX's gate in every pixel while INC sat at VDD.
      - high
-     - TX reaches M_TX only through the transmission gate closed by Q, and M_TX's gate is pulled to VSS by Q_B otherwise. C_INC : C_INT is 2 : 5. V_CAS is set for at least 4 U_T per device. The INT reset PMOS and the SEL gate are drawn long to cut their leakage into INT.
-     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest (met, 1.1 uV at most). Right after a burst of counts they are a listed miss (C2). The photon outside rows at the 1000-step setting are not built yet (photon bench).
+     - TX and CAS reach M_TX's and the cascode's gates only through transmission gates closed by QX (Q or RST_INT), which hold both gates at VSS otherwise, so an empty cycle leaves the whole transfer path off. C_INC : C_INT is 2 : 5. The INT reset PMOS and the SEL gate are drawn long to cut their leakage into INT.
+     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest and after a burst of counts. tests/test_counter_history.py: a dark frame of 1000 empty cycles at slow_hot and fast_cold (a listed miss, C9). The photon outside rows at the 1000-step setting are not built yet (photon bench).
    * - O2
      - An in-pixel source follower cut off in the lowest 0.17 V of the swing at slow_hot.
      - medium
@@ -86,7 +86,7 @@ The plan went through one design review before any design work. Its reviewers ha
 Findings from the counter's own characterisation
 -------------------------------------------------
 
-The counter on SKY130 was characterised after the review (doc/counter_sky130.md). The findings below came from those runs. None of them is fixed yet, and each is kept as a failing test case or an open row.
+The counter on SKY130 was characterised after the review (doc/counter_sky130.md). C1 to C5 came from the first counter's runs, C6 to C10 from the redesign that answers C1 to C3. Each finding that stays open is kept as a failing test case or an open row.
 
 .. list-table::
    :header-rows: 1
@@ -98,27 +98,112 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
      - Fix
      - Test or run
    * - C1
-     - At the 1000-step setting a frame loses its first counts. CASN idles near 0.79 V after RST_INT and sits near 0.52 V while counting (tt), so the first five counts draw their charge from CASN and not from INT, and INT even rises in the first three. Between 3.0 and 4.1 steps are lost, so the INL at that setting is 2.8 to 3.9 steps against the 2-step limit.
+     - At the 1000-step setting a frame lost its first counts. CASN idled near 0.79 V after RST_INT and sat near 0.52 V while counting (tt), so the first counts drew their charge from CASN and not from INT. Between 3.0 and 4.1 steps were lost, and the INL at that setting was 2.8 to 3.9 steps.
      - high
-     - None yet. Candidates are a frame start that runs a few transfers while RST_INT still holds INT, less capacitance and less gate coupling on CASN, and a dummy on CASN driven in antiphase to M_TX's gate.
-     - The counter bench counts a frame from RST_INT at each INL setting and joins it to the staircase, so row inl shows it (3.88, 3.79 and 2.83 steps at tt, slow_hot and fast_cold, open in signoff/pending). tests/test_counter_long.py holds the short form to the long form, which counts a whole frame (INL 3.186 against 3.180 at tt).
+     - The cascode's gate is pulsed by CAS and closed by QX, so CASN holds its counting level between counts instead of idling. A frame starts with 16 cycles of RST_INT, which hold INT at VDD and force QX, so each is a counted transfer that brings CASN to that level before the first count.
+     - Row inl: 0.47 / 1.26 / 0.74 steps at tt / slow_hot / fast_cold in `signoff run`; the frame's start-up now gains 0.16 to 0.23 steps against the settled staircase (startup_lost_1000). tests/test_counter_long.py holds the short form to the long form, which counts a whole frame.
    * - C2
-     - At the 1000-step setting the charge of a count reaches INT over many cycles. After a burst of five counts, an empty cycle moves INT by about 1.3 mV, more than a whole step, and twenty empty cycles by about 3 mV, because the cascode refills CASN from INT in weak inversion. The step therefore depends on how the photons are spaced.
+     - At the 1000-step setting the charge of a count reached INT over many cycles: after a burst of five counts an empty cycle moved INT by about 1.3 mV, because the cascode refilled CASN from INT in weak inversion. A count made long before SEL was worth 2 to 3 fine steps more than one made just before it (second review, S6).
      - high
-     - None yet, same mechanism and candidates as C1.
-     - tests/test_counter_empty.py, the cases after a burst (listed misses).
+     - As C1. When CAS falls, 0.35 ns before TX, INT is cut off from CASN, so no charge of a count reaches INT after its own transfer.
+     - tests/test_counter_empty.py, twenty empty cycles after a burst; tests/test_counter_history.py, the last count one cycle and 1000 cycles before SEL at slow_hot and fast_cold. The 1000-cycle case is a listed miss for the leak of C9, not for CASN.
    * - C3
-     - At the 1000-step setting at slow_hot, at the bottom of the swing, TX's rising edge lifts CASN above INT, so the cascode has no headroom (the counter bench gives -0.48 U_T). INC sits near V_GAIN = 0.42 V there, which leaves 0.2 V for both devices where the budget needs 0.27 V, and the 10-step setting already needs V_GAIN near 0 V.
+     - At the 1000-step setting at slow_hot, at the bottom of the swing, the cascode had no headroom (-0.48 U_T).
      - medium
-     - None yet. The span of V_GAIN between the two settings must shrink, which needs less charge from the kicks on CASN and INC at the fine end.
-     - Row headroom_cas_fine of signoff/ravic_sky130.toml (open in signoff/pending) and tests/test_counter_headroom.py (listed miss).
+     - None within the specification. At the 1000-step setting INC ends about n U_T ln(n U_T / 2.5 mV) above where a 10-step transfer ends, and the 10-step setting at V_GAIN = 0 needs that end near 0.24 V, which leaves M_TX and the cascode 0.22 V where the budget needs 0.27 V. The bias gives M_TX 4.14 U_T and the cascode 2.71 U_T. A larger C_INC would free 0.1 V but breaks eq3 (C7).
+     - Row headroom_cas_fine, open with three attempts in its out_of_reach key; headroom_mtx_fine is met at 4.14 U_T.
    * - C4
-     - INC carries 5.93 fF of extracted wiring capacitance (3.16 fF to VSS, 1.43 fF to INT, 0.45 fF to GTX) on a drawn C_INC of 18.49 fF, which is 32 %, where the plan asks for under 10 %. The ratio still holds because INT's own wiring is of the same proportion, and eq3 comes out between -2.3 % and +16.3 %.
+     - INC carried 5.93 fF of extracted wiring capacitance on C_INC's 18.49 fF, 32 %, where the plan asks for under 10 %.
      - medium
-     - None yet. Larger units lower the share. A trial extraction with 4 um units on the earlier sizing gave about 12 % and a cell of 20.6 um by 18.2 um.
-     - `signoff extract signoff/ravic_sky130.toml charge_counter`, summed per net. No test guards it yet.
+     - Partly. The MIM array now joins each capacitor's units along the gaps between units, with via3 only at the corners a plate uses, and INC's drop lands beside M_TX, which brings INC's wiring to 3.14 fF, 17 %. Of that, 1.76 fF is INC's met4 joining the two C_INC units over the bottom plate. Under 10 % needs larger MIM units, which the pixel's area (issue 3) must allow.
+     - benches/inc_wiring.py, row inc_wiring on the extracted netlist in `signoff run` (open); tests/test_inc_wiring.py.
    * - C5
-     - Equation (3) by hand with V_ex = V_end - V_GAIN misses the simulated 10-step step by +23 % at tt. CNT's falling edge injects charge through the 1 um count switches and leaves INC about 29 mV below V_GAIN, and the refill of CASN after TX adds about 8 mV.
+     - Equation (3) by hand with V_ex = V_end - V_GAIN misses the simulated 10-step step. CNT's falling edge injects charge through the 1 um count switches and leaves INC below V_GAIN.
      - low
-     - None needed for the rows: the differential form of eq3 cancels both and lands at +1.2 %.
+     - None needed for the rows: the differential form of eq3 cancels it and lands between -3.1 % and +13.4 %.
      - tests/test_counter_eq3_hand.py (listed miss).
+   * - C6
+     - A counter that resets CASN in every count, so that it carries nothing between counts, pays CASN's charge from the reset level down to where the transfer leaves it. That end level follows INT through the cascode, and the step fell 7.7 % from the top to the bottom of the swing at 1000 steps (tt, schematic), an INL near 6 steps.
+     - high
+     - Not adopted; CASN is held instead (C1). A second device between the reset node and the cascode brings the fall to 0.9 % and is kept as a candidate for the spread (C10).
+     - `python3 -m ravic.sizing.attempts reset` and `split`.
+   * - C7
+     - With C_INC : C_INT = 4 : 5, chosen to free headroom for C3, INC starts inside the transfer's weak-inversion tail at the 30-step setting, so its end level still depends on its start and the step falls more slowly with V_GAIN than the ratio: eq3 -23 % at tt and -33 % at slow_hot.
+     - high
+     - The ratio stays 2 : 5.
+     - `python3 -m ravic.sizing.attempts ratio`.
+   * - C8
+     - Between counts CASN moves only by what the transfer itself carries, 46 aC at the 1000-step setting against 5 to 7 fF on CASN, so a CASN that starts off its level settles over about ten counts, and over hundreds where the step is 25 uV. A short form that measured each level after two or three counts read 25 uV where 60 counts give 124 uV (fast_cold), and its calibration of the 1000-step setting did not converge at slow_hot.
+     - medium
+     - The frame primes for 16 cycles; the short form counts 20 to 60 times from a low CASN before the middle level of a fine setting, and 20 times in each calibration trial at 100 and 1000 steps. At settings far beyond 1000 steps a frame's start-up still lasts tens of counts.
+     - tests/test_counter_post.py, the short form against a 60-count run where the step is about 120 uV; startup figures of the counter bench.
+   * - C9
+     - RST_INT's release couples INT 49 mV (slow_hot) to 86 mV (fast_cold) above VDD through the long reset PMOS. The reset PMOS and the select gate's PMOS, gates at VDD, then draw INT back in weak inversion: 289 uV over 1000 empty cycles after the last count and 334 uV over a dark frame at slow_hot, against the tenth of a step (100 uV) that the history cases allow.
+     - medium
+     - None yet. Candidates are a slower RST_INT release, which returns the channel charge to VDD, and a reset PMOS with less channel charge.
+     - tests/test_counter_history.py (listed misses at both corners).
+   * - C10
+     - The step's spread from pixel to pixel is unchanged by the redesign: 19.1 % and 26.1 % sigma over 40 samples at 100 and 1000 steps at tt on the extracted layout, against the 5 % of the stretch rows. M_TX's threshold gives 16.1 % and 22.0 % of it (one sigma of 11.2 mV), the TX gate's NMOS 1.0 % and 1.4 %.
+     - medium
+     - Not yet. Filling INC through M_TX cancels its threshold; the second attempt of C6 did so with 7.6 % at 1000 steps (20 samples, schematic) and needs a two-level TX line and a bias line.
+     - Spread bench, rows step_spread_stretch and step_1000_stretch (stretch); `python3 -m ravic.sizing.spread shares`.
+
+Second review: the plan after the counter was built
+---------------------------------------------------
+
+The plan was reviewed a second time after the first counter was signed off (S1 to S9). Each case below held for the plan, and the plan carries its fix. Where the part is not built yet, its case stands as a row of the configuration or under the configuration's own pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - If CLOSE_IN fell before OPEN_IN, WIN opened a second time in the return, and a photon there set Q outside the gate. Falling edges reach far segments late, since line delay and a low threshold add up.
+     - high
+     - OPEN_IN falls at least 1 ns before CLOSE_IN, and both segment lines are low at every pixel before the next RST_INC ends.
+     - Not built yet: row photon_return of signoff/ravic_sky130.toml, a photon between the falling edges at the last pixel (open in signoff/pending).
+   * - S2
+     - With all 330 pixels counting, V_GAIN sinks about 24 fC a pixel within CNT; a line like the trunk, driven from one end, is still far above V_GAIN at the far end, and far pixels count a fraction of a step.
+     - high
+     - V_GAIN buffered at every tap and CNT sized from the bench (S5).
+     - Not built yet: row step_neighbours (open).
+   * - S3
+     - The loader had no defined start and could load the SRAM's power-up contents over the mid codes; the row driver's slew latch had no strobe or reset.
+     - medium
+     - Loader ports START and BUSY, and loading only on START; the slew latch has TRIM_D[2:0], SLEW_LOAD and TRIM_RST.
+     - Not built yet: the load bench of trim_sram_sky130 (the configuration's pending row).
+   * - S4
+     - TRIM_D and the strobes run 15 mm, so a strobe wire slower than the data wire could latch the next code at far segments; the load bench had no row wires.
+     - medium
+     - A strobe rises a CLK period after its code and falls a period before the code changes, CLK at most 50 MHz.
+     - Not built yet: the load bench on the extracted TRIM_D and TRIM_LOAD wires (trim_sram_sky130's pending row).
+   * - S5
+     - The neighbour check held one segment with an ideal tap; with the whole row's feed the far INC stayed 49 to 87 mV above V_GAIN after CNT.
+     - high
+     - A V_GAIN buffer at every tap; the check covers the whole row's extracted V_GAIN network.
+     - Not built yet: row step_neighbours (open).
+   * - S6
+     - The cascode refilled CASN from INT in weak inversion and never settled, so a count made 1000 cycles before SEL paid more than one made in the last cycle.
+     - high
+     - As C1 and C2.
+     - tests/test_counter_history.py.
+   * - S7
+     - At the fine end the step follows M_TX's threshold exponentially, so threshold mismatch spreads it from pixel to pixel.
+     - high
+     - Open, as C10.
+     - Spread bench at 100 and 1000 steps; `python3 -m ravic.sizing.spread shares`.
+   * - S8
+     - Nothing reset the loader at power-up, so its BUSY flip-flop could start busy and strobe random contents.
+     - medium
+     - TRIM_RST also puts the loader at rest.
+     - Not built yet: the load bench from both states of the loader's flip-flops (trim_sram_sky130's pending row).
+   * - S9
+     - The return-order check could not fail, because a Q set during the transfer finds INC at its precharge and moves no charge.
+     - low
+     - The photon in the return has a cycle of its own and is judged on the probed WIN and Q.
+     - Not built yet: row photon_return (open), run once with the falling edges swapped, which must fail.

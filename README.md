@@ -7,7 +7,7 @@ The first block is the charge-transfer counter (`charge_counter`) on SKY130.
 ## Two commands
 
     make        # installs what is missing, builds every layout and netlist into build/, runs signoff on every configuration
-    make test   # runs the tests (pytest)
+    make test   # runs the tests (pytest, one worker per core with pytest-xdist)
 
 `make build` builds without signoff, and `make schematics` writes only the schematic netlists.
 
@@ -15,7 +15,7 @@ The first block is the charge-transfer counter (`charge_counter`) on SKY130.
 
 - `signoff`, the sign-off command installed on the machine. It runs the kit's DRC and LVS, extracts parasitics and runs the benches in benches/ on the extracted netlists at the corners of the locked limits in signoff/*.limits.toml. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` means that something failed that is not listed.
 - ngspice, Magic, netgen and KLayout, with the SKY130 process kit under $PDK_ROOT (/opt/pdk).
-- Python 3.11 with klayout, gdstk, numpy, scipy, optuna and pytest (pyproject.toml). Every package named there is served by PyPI, so none is replaced.
+- Python 3.11 with klayout, gdstk, numpy, scipy, optuna, pytest and pytest-xdist (pyproject.toml). Every package named there is served by PyPI, so none is replaced.
 
 ## Layout of the repository
 

@@ -1,122 +1,150 @@
 # Charge counter on SKY130
 
-The pixel counts photons with the charge-transfer counter of "Sub-Nanosecond Gated Photon Counting for High Spatial Resolution CMOS Imagers", section III.A. Every counted photon moves one packet of charge from the integrating capacitor C_INT onto a small floating capacitor C_INC, so the node INT falls by one step per photon. INT is reset to VDD at the start of a frame and read by charge at its end. The schematic is circuits/charge_counter.spice filled in from sizing/sky130.toml.
+The pixel counts photons with the charge-transfer counter of "Sub-Nanosecond Gated Photon Counting for High Spatial Resolution CMOS Imagers", section III.A. Every counted photon moves one packet of charge from the integrating capacitor C_INT onto a small floating capacitor C_INC, so the node INT falls by one step per photon. INT is reset to VDD at the start of a frame and read by charge at its end. The schematic is circuits/charge_counter.spice filled in from sizing/sky130.toml, and the layout is drawn from the same file by ravic/cells/charge_counter.py.
 
 ## Operation
 
-A cycle starts by precharging INC to VDD with RST_INC. If the photon sampler has set Q, the count pulse CNT then pulls INC down to V_GAIN through two series NMOS switches. The transfer pulse TX reaches the gate of M_TX through a transmission gate that only Q closes, so in a cycle without a photon the gate of M_TX stays at VSS. With TX high, M_TX conducts from the cascode node CASN into INC until INC approaches V_TX less the threshold of M_TX. The cascode, biased by V_CAS, holds the drain of M_TX still while INT falls through its swing.
+A cycle starts by precharging INC to VDD with RST_INC. If the photon sampler has set Q, the count pulse CNT then pulls INC down to V_GAIN through two series NMOS switches. During the transfer, TX reaches the gate of M_TX and CAS reaches the gate of the cascode, both through transmission gates that only QX closes, so in a cycle without a photon both gates stay at VSS. With TX and CAS high, M_TX conducts from the cascode node CASN into INC until INC approaches V_TX less the threshold of M_TX, and the cascode refills CASN from INT while holding M_TX's drain still as INT falls through its swing.
 
 INC takes the charge C_INC (V_end - V_GAIN), where V_end is INC's level at the end of the transfer, and INT falls by equation (3) of the reference:
 
     dV_INT = (C_INC / C_INT) x V_ex,    V_ex = V_end - V_GAIN
 
-C_INC and C_INT are 2 and 5 units of one cap_mim_m3_1 array. A 2 um x 2 um unit is 9.245 fF, from the PDK's C = ca (w + dw)(l + dw) with ca = 2 fF/um2 and dw = 0.15 um, so C_INC = 18.49 fF, C_INT = 46.23 fF and the ratio is 0.4. Raising V_GAIN shrinks V_ex and the step. At the 10-step setting a step is 100 mV, so V_ex is about 0.25 V. At the 1000-step setting a step is 1 mV and V_ex only 2.5 mV. M_TX is then still in weak inversion when the 5 ns transfer ends, and INC's end level follows V_GAIN, so near that setting the step falls by only 0.028 per volt of V_GAIN instead of 0.4 (two calibration trials of the bench at tt, in the run of `python3 -m ravic.sizing.characterise tt`).
+C_INC and C_INT are 2 and 5 units of one cap_mim_m3_1 array in the pattern TCT / DTD / TCT. A 2 um x 2 um unit is 9.245 fF, from the PDK's C = ca (w + dw)(l + dw) with ca = 2 fF/um2 and dw = 0.15 um, so C_INC = 18.49 fF, C_INT = 46.23 fF and the ratio is 0.4. Raising V_GAIN shrinks V_ex and the step. At the 10-step setting a step is 100 mV, so V_ex is about 0.25 V. At the 1000-step setting a step is 1 mV and V_ex only 2.5 mV, and M_TX is still in weak inversion when the transfer ends.
 
-| Phase | Signal (50 % points, from benches/counter_stimulus.sp) | Time in the 10 ns cycle |
+### Ports
+
+| Port | Direction | Function |
 |---|---|---|
-| Arm | RST_INC high | 0.1 to 2.05 ns |
+| RST_INC | in | precharges INC to VDD, every cycle |
+| Q | in | the photon sampler's output, high from the photon to the next RST_INC |
+| CNT | in | count pulse, pulls INC to V_GAIN where QX is high |
+| TX | in | transfer pulse at V_TX, passed to M_TX's gate where QX is high |
+| RST_INT | in | resets INT to VDD; while it is high every cycle counts (QX = Q or RST_INT) |
+| V_GAIN | bias | level a counted photon pulls INC to, 0 to 0.405 V |
+| CAS | in | cascode pulse at V_CAS, passed to the cascode's gate where QX is high |
+| SEL | in | row select, joins INT to COL |
+| COL | inout | column line |
+| VDD, VSS | supply | core supply |
+
+The bias levels are V_TX = 0.915 V and V_CAS = 1.07 V (sizing/sky130.toml, [counter_bench]). CAS replaces the DC cascode bias V_CAS of the first counter, so the row carries one more pulsed line and no cascode bias.
+
+### One cycle
+
+| Phase | Signal (50 % points, benches/counter_stimulus.sp) | Time in the 10 ns cycle |
+|---|---|---|
+| Arm | RST_INC high, INC to VDD | 0.1 to 2.05 ns |
+| Read | SEL reads INT here, in the cycle after the frame's last transfer | 1.9 ns |
 | Gate | Q rises where a photon was sampled | 2.45 ns |
 | Count | CNT high | 2.95 to 4.8 ns |
 | Transfer | TX at V_TX | 4.9 to 9.9 ns |
+| Cascode on | CAS at V_CAS, falling 0.35 ns before TX | 5.05 to 9.55 ns |
 
-The characterisation samples INT 1 ns into each cycle and takes the end of the transfer at 9.8 ns, just before TX starts to fall. The short-form bench measures its settled levels from one end of a transfer to the next, at 9.8 ns, and samples a frame's start 4.7 ns into each cycle (see below).
+A frame starts with RST_INT high for prime_cycles cycles (16 in the benches). RST_INT holds INT at VDD through its PMOS and forces QX high, so each of those cycles is a counted transfer that moves CASN to the level it holds while counting. RST_INT falls 1 ns into the first cycle of the frame. The reset PMOS then couples INT up by about 60 mV at tt, so the frame starts a little above VDD.
 
-Two things move charge that equation (3) leaves out, and both show at the 10-step setting at tt (the waveforms of tests/test_counter_eq3_hand.py, left in build/characterise/eq3_tt_10). The bench calibrates V_GAIN to 0.0630 V there, and INC ends the transfer at 0.2640 V, so equation (3) gives 0.4 x 0.2010 V = 80.4 mV against a simulated step of 99.0 mV. CNT's falling edge couples INC about 29 mV below V_GAIN through the 1 um pull-down switches before the transfer starts, which adds about 12 mV. When TX falls, CASN drops to 0.30 V, below its 0.48 V at the start of the cycle, and the cascode refills it from INT, which adds about 8 mV before the next sample.
+SEL reads INT 1.9 ns into the cycle after a transfer. CAS has fallen by then, so INT is cut off from the cascode, and INC has been precharged to VDD in every pixel whether it counted or not. INC's wiring to INT (0.22 fF in the extracted layout) therefore couples the same charge into every reading. The benches take INT at this phase for the step, the staircase, the INL and the history cases.
 
-## Characterisation
+### CASN between counts
 
-Every run uses the cycle of benches/counter_stimulus.sp and the V_GAIN values that the short-form bench (benches/counter.sp) calibrates at the same corner. The runs go through ravic/sizing/runner.py with one ngspice thread, and ravic/sizing/characterise.py reads them.
+In the first counter the cascode's gate sat at a DC bias. After each transfer the cascode went on refilling CASN from INT in weak inversion, so CASN crept up by about 60 mV per decade of time, and a count made long before SEL was worth more than one made just before it (design review C1, C2). The cascode now conducts only while CAS is high in a counted cycle. When CAS falls, INT is isolated from CASN and M_TX, and CASN holds its level until the next count, with no path to INT. XMCC, a 0.6 um x 0.6 um PMOS used as a capacitor, adds about 3 fF to CASN so that the falling edges of CAS and TX don't drive CASN below VSS.
 
-**Short form.** The short-form bench measures the step at eleven settled levels of INT, each started by an initial condition with CASN preset near its counting level, and builds the staircase from them. A real frame does not start like that. RST_INT leaves INT at VDD and CASN where it idles, well above its counting level, and the first counts of the frame draw part of their charge from CASN instead of INT. So at the 10-, 100- and 1000-step settings the bench also counts from the start of a frame. An operating point with RST_INT held high gives CASN's idle level, the same one the long form starts from. INT and CASN are then released into 24 counted cycles (fewer at the 10-step setting, where two counts past the bottom of the swing are enough), and INT is sampled 4.7 ns into every cycle. At that phase CNT still holds INC at V_GAIN, in the first cycle as in all later ones, so the coupling from INC to INT is the same at every sample. counter_post.py holds each count of the frame against the settled step at the same INT and ends the start-up at the first of two counts in a row that agree within 10 uV. The staircase is the frame's counts up to there, followed by the settled levels down to the bottom of the swing, and the INL is taken over that joined staircase. A frame that passes the bottom of the swing before it settles is the whole staircase. The post prints the length of each start-up (startup_counts_10, _100, _1000) and the charge it lost against the settled steps, in steps (startup_lost_10, _100, _1000). The bench runs at reltol = 1e-6 with a 20 ps step cap. At reltol = 1e-4 with chgtol = 1e-18, as before, its 1000-step levels at fast_cold scattered by up to 16 uV from the long form.
+CASN is not reset, because a reset costs INT a charge that depends on INT (next section). Its held level settles over a few counts, since between counts nothing but the transfer itself moves it. At the 1000-step setting the transfer's charge is 46 aC against CASN's 5 to 7 fF with wiring, so a CASN that starts 0.1 V off settles over about ten counts. The priming cycles under RST_INT take care of that at the start of a frame. The short form lets each setting's middle level count 20 to 60 times from a low CASN before it measures (benches/counter.sp).
 
-**Long form against short form.** benches/counter_long.sp starts a frame with INT at VDD and CASN at its operating point, which is where it idles after RST_INT, and counts once a cycle until INT is 12 steps below the bottom of the swing. The staircase is INT 4.7 ns into every cycle, the phase of the short form's frame, counted from its first sample. At each of the short form's levels 1 to 10 the long form's step is the mean over the 10 counts around the level, and it must match the short form's step within 10 uV (1 % of a 1 mV step). At the top level the first 10 counts of the two frames are compared in the same way. The two INLs must agree within 0.5 steps, a quarter of the specification's 2-step limit, so that the short form can decide that limit. Steps to full swing go as one over the step, so they must agree within 1 %. The long form runs at the bench's reltol of 1e-6, with a 1 ns step cap. The bench's own 1000-step staircase at tt is also rerun at the same V_GAIN with reltol, vntol and abstol ten times tighter and a 5 ps step cap, and its steps must move by less than 10 uV. That rerun uses the bench cut down to the one staircase, and the cut-down deck must reproduce the full bench within 1 uV.
+## Design attempts
 
-**Equation (3) by hand.** benches/counter_transfer.sp counts three times from mid-swing to settle CASN and measures the fourth count. The hand step uses C_INC and C_INT from the sizing file and the PDK's parameter file, and V_end from the same transfer, so the comparison tests the charge balance and not the threshold. It must be within 15 %, which a factor of 2 or a swapped pair of capacitors misses by far. The differential form takes the slope of the step against V_GAIN between the 10-step and 30-step settings against the datasheet ratio 0.4, within 20 %. A copy of the schematic with C_INT's units halved, built in a temporary folder, must fail that form by about +100 %. The halved copy is run at the correct design's V_GAIN values.
+The redesign started from the spread of the step (the next section) and the history of CASN. Every attempt below kept the charge-transfer scheme and equation (3). The first two fill INC through M_TX itself, so that M_TX's threshold sets INC's start level as well as its end level and cancels. INC is reset to VSS, TX carries V_GAIN during the count and V_TX during the transfer, a switch holds M_TX's drain at V_R during the count as the source of that fill, and the cascode's gate is pulsed and closed by Q like M_TX's.
 
-**Headroom.** At slow_hot, counted cycles are placed so that the measured transfer ends with INT within 1 mV of the bottom of the swing (0.62 V). M_TX's headroom is V(CASN) - V(INC) and the cascode's is V(INT) - V(CASN) at the end of that transfer, and each must be at least 4 U_T (U_T = 34.31 mV at 125 C).
+| Attempt | What changed | Figures | Command |
+|---|---|---|---|
+| 0 | issue 2's counter, DC cascode | inl 3.88 / 3.79 / 2.83 steps (tt / slow_hot / fast_cold), from a start-up loss of 3.0 to 4.1 steps; empty cycles after a burst 1.3 mV each; spread 3.4 / 16.6 / 24.7 % at 10 / 100 / 1000 steps; headroom_cas_fine -0.48 U_T; eq3 +9.8 / -2.3 / +16.3 %; steps_coarse 8.15 / 8.91 / 7.71; steps_fine 3928 / 1127 / 10501 | `signoff sim signoff/ravic_sky130.toml counter` at commit 30aab43 |
+| 1 | fill through M_TX, CASN reset to V_R = 1.0 V in every count | step at 1000 steps, schematic, tt: 1033.3 / 1000.7 / 953.8 uV at the top, middle and bottom of the swing, -7.7 % | `python3 -m ravic.sizing.attempts reset` |
+| 2 | as 1, with a second device on the cascode's gate between the reset node and the cascode, so the cascode's own source keeps its level | 1000.2 / 999.7 / 991.5 uV, -0.9 %; 20 mismatch samples at tt: 5.9 % at 10 mV, 7.6 % at 1 mV | `python3 -m ravic.sizing.attempts split` |
+| 3 | CASN held, C_INC : C_INT = 4 : 5, V_TX 0.85 V, V_CAS 1.05 V | equation (3)'s slope 0.615 V/V at tt and 0.536 at slow_hot against 0.8, -23 % and -33 % | `python3 -m ravic.sizing.attempts ratio` |
+| 4 | CASN held, 2 : 5 (adopted) | the Results section | `signoff run signoff/ravic_sky130.toml` |
 
-**Empty cycles.** benches/counter_empty.sp runs twenty cycles with Q low at the 1000-step setting's V_GAIN, at the top, the middle and the bottom of the swing, at slow_hot and tt. Each cycle must move INT by less than 0.1 mV. Every level is run twice, once from rest with CASN at its idle level and once right after a burst of five counted cycles.
+Attempt 1 shows why a reset of CASN fails the INL. Each count pays CASN's charge from its reset level down to where the transfer leaves it, and that end level follows INT through the cascode's drain-induced barrier lowering (about 5 mV over the swing) and through the cascode channel's share of charge on INT's side. With 0.7 fF on CASN this is about 5 aC per count that changes over the swing, 10 % of a 46 aC fine step, and an INL near 6 steps. Attempt 2 moves the reset node below a second device that shields it from INT, which brings the swing dependence down to 0.9 % and the spread at 1000 steps from about 25 % to 7.6 %. It was not carried to sign-off here. It needs a two-level TX line and a bias line for V_R, its fine end could not be calibrated at slow_hot in a first try (no V_GAIN between 0.3 and 1.35 V gave a 1 mV step with V_R at 0.55 or 0.75 V), and the threshold of the minimum-size second device then sets the spread. It is the candidate for the spread rows.
+
+Attempt 3 tried a larger C_INC to win headroom at the fine end (next paragraph). The ratio also moves the 30-step setting's start of INC into the transfer's weak-inversion tail, where INC's end level still depends on its start by about exp(-V_ex / n U_T). The step then falls more slowly with V_GAIN than C_INC/C_INT, and the differential form of equation (3) misses by -23 % at tt and -33 % at slow_hot against the row's 20 %. With 2 : 5 the 30-step setting starts 83 mV below the end, and the differential form holds within 14 %.
+
+The cascode's headroom at the 1000-step setting at slow_hot is out of reach with 2 : 5. To add only 2.5 mV in a 5 ns transfer, INC must start deep in the tail, about n U_T ln(n U_T / 2.5 mV), near 0.15 V, above where a 10-step transfer ends. The 10-step setting, at V_GAIN = 0, needs that end near 0.24 V at slow_hot to keep to 10 steps, so at the 1000-step setting INC ends near 0.40 V and leaves M_TX and the cascode 0.22 V at INT = 0.62 V, where the budget of 4 U_T each needs 0.27 V. The bias gives M_TX its 4 U_T (row headroom_mtx_fine, met since the first counter) and the cascode the rest. The row stays open with the three attempts in its out_of_reach key.
 
 ## Results
 
-The figures come from one run of each test file on sizing/sky130.toml with V_TX = 0.95 V, V_CAS = 1.1 V, w_pd = 1.0 um, l_tx = 0.8 um and w_cas = 0.6 um, all against the same version of benches/counter.sp. The short form's steps move whenever that bench changes. Each command was run from the project's root as `taskset -c 0 python3 -m pytest -q -s -rxX` followed by the file named.
-
-| Figure | Corner | Result | Limit | Command |
-|---|---|---|---|---|
-| V_GAIN of the 1000-step setting | tt / fast_cold | 0.4087 / 0.3925 V | | tests/test_counter_long.py |
-| Step, long minus short, levels 1 to 10, worst | tt | +0.51 uV (level 5) | 10 uV | tests/test_counter_long.py |
-| Step, long minus short, levels 1 to 10, worst | fast_cold | +0.60 uV (level 4) | 10 uV | tests/test_counter_long.py |
-| Mean step of a frame's first 10 counts, long / short | tt | 664.12 / 664.51 uV | 10 uV apart | tests/test_counter_long.py |
-| Mean step of a frame's first 10 counts, long / short | fast_cold | 673.00 / 673.70 uV | 10 uV apart | tests/test_counter_long.py |
-| INL, long / short | tt | 3.186 / 3.180 steps | 0.5 steps apart | tests/test_counter_long.py |
-| INL, long / short | fast_cold | 3.095 / 3.098 steps | 0.5 steps apart | tests/test_counter_long.py |
-| Steps to full swing, long / short | tt | 1003.1 / 1003.1 | 1 % | tests/test_counter_long.py |
-| Steps to full swing, long / short | fast_cold | 1004.0 / 1004.2 | 1 % | tests/test_counter_long.py |
-| Start-up of the short form's 1000-step frame, counts / charge lost | tt | 6 / 3.36 steps | | `python3 benches/counter_post.py build/characterise/short_tt` after the file |
-| Start-up of the short form's 1000-step frame, counts / charge lost | fast_cold | 6 / 3.26 steps | | `python3 benches/counter_post.py build/characterise/short_fast_cold` after the file |
-| Short form at tolerances ten times tighter and 5 ps against the bench | tt | -0.54 uV (level 9) | 10 uV | tests/test_counter_long.py |
-| Cut-down short form against the full bench | tt | +0.34 uV (level 5) | 1 uV | tests/test_counter_long.py |
-| Hand step / simulated step, 10-step setting | tt | 80.39 / 98.99 mV, +23.1 % | 15 % | tests/test_counter_eq3_hand.py |
-| Differential slope, 10 to 30 steps | tt | 0.4044, +1.1 % | 20 % | tests/test_counter_eq3_hand.py |
-| Differential slope with C_INT halved | tt | 0.7986, +99.7 % | must fail | tests/test_counter_eq3_hand.py |
-| M_TX headroom, 10-step, INT at 0.620 V | slow_hot | 146.3 mV, 4.26 U_T | 4 U_T | tests/test_counter_headroom.py |
-| Cascode headroom, 10-step | slow_hot | 215.1 mV, 6.27 U_T | 4 U_T | tests/test_counter_headroom.py |
-| M_TX headroom, 1000-step | slow_hot | 309.6 mV, 9.02 U_T | 4 U_T | tests/test_counter_headroom.py |
-| Cascode headroom, 1000-step | slow_hot | -131.5 mV, -3.83 U_T | 4 U_T | tests/test_counter_headroom.py |
-| Largest empty-cycle movement from rest, top / middle / bottom | slow_hot | -1.0 / -0.5 / -0.1 uV | 0.1 mV | tests/test_counter_empty.py |
-| Largest empty-cycle movement from rest, top / middle / bottom | tt | -1.1 / -0.7 / -0.2 uV | 0.1 mV | tests/test_counter_empty.py |
-| Largest empty-cycle movement after five counts, top / middle / bottom | slow_hot | -1.314 / -1.312 / -0.979 mV | 0.1 mV | tests/test_counter_empty.py |
-| Largest empty-cycle movement after five counts, top / middle / bottom | tt | -1.304 / -1.303 / -1.311 mV | 0.1 mV | tests/test_counter_empty.py |
-
-Signoff runs the same bench on the extracted netlist at the three corners. The figures below come from `signoff sim signoff/ravic_sky130.toml counter` after `python3 -m ravic.build sky130`, and each corner run alone with `--corner` gave the same.
+The figures come from one `signoff run signoff/ravic_sky130.toml` on the extracted layout (SIGNOFF OPEN, with drc, lvs, pex and faults passing): its spec/table.md for the rows and `python3 benches/counter_post.py build/signoff/ravic_sky130/spec/counter/CORNER` for the per-corner figures.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| inl_10 (steps) | 0.033 | 0.031 | 0.025 | 2 |
-| inl_100 (steps) | 0.436 | 0.449 | 0.330 | 2 |
-| inl_1000 (steps) | 3.880 | 3.792 | 2.826 | 2 |
-| startup_counts_10 / _100 / _1000 | 1 / 1 / 8 | 2 / 2 / 9 | 1 / 1 / 7 | |
-| startup_lost_10 / _100 / _1000 (steps) | 0.049 / 0.461 / 4.119 | 0.050 / 0.475 / 4.107 | 0.036 / 0.347 / 3.037 | |
-| steps_coarse | 8.147 | 8.912 | 7.713 | at most 10 |
-| steps_fine | 3928 | 1127 | 10501 | at least 1000 |
-| eq3_error_pct | +9.83 | -2.34 | +16.29 | -20 to +20 |
-| headroom_mtx_ut / headroom_cas_ut | 5.47 / 15.49 | 4.41 / 6.49 | 6.67 / 29.44 | 4 at slow_hot |
-| headroom_mtx_fine_ut / headroom_cas_fine_ut | 8.33 / 7.20 | 5.51 / -0.48 | 10.48 / 20.09 | 4 at slow_hot |
+| V_GAIN of the 10 / 1000-step setting (V) | 0.0307 / 0.3640 | 0.0006 / 0.3976 | 0.0448 / 0.3486 | |
+| inl_10 / inl_100 / inl_1000 (steps) | 0.002 / 0.041 / 0.472 | 0.005 / 0.070 / 1.264 | 0.001 / 0.042 / 0.735 | 2 |
+| startup_lost_1000 (steps), counts | -0.176, 7 | -0.163, 9 | -0.235, 8 | |
+| steps_coarse (V_GAIN 0 V) | 8.79 | 9.88 | 8.21 | at most 10 |
+| steps_fine (V_GAIN 0.405 V) | 3139 | 1155 | 6914 | at least 1000 |
+| eq3_error_pct | +7.29 | -3.07 | +13.39 | -20 to +20 |
+| headroom_mtx / headroom_cas, 10-step (U_T) | 5.41 / 19.47 | 4.42 / 9.44 | 6.57 / 34.42 | 4 at slow_hot |
+| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.29 / 12.42 | 4.14 / 2.71 | 6.61 / 26.20 | 4 at slow_hot |
+| inc_wiring_pct | 16.98 | | | 10 |
+| step_mv, 40 samples, sigma/mean | 19.1 % | | | 5 % (stretch) |
+| step_1000_mv, 40 samples, sigma/mean | 26.1 % | | | 5 % (stretch, ours) |
 
-## Misses
+A negative startup_lost means that the frame's first counts took a little more than the settled staircase, because 16 priming cycles leave CASN a few millivolts under its level. The cascode's fine headroom is the one row of this counter that stays open (C3 of doc/design_review.rst), with INC's wiring (C4). The stretch row gain_fine_stretch (10 000 steps) is missed at every corner. The c_int_halved fault fails eq3 in the same run. The cell is 14.88 um x 11.92 um (177.4 um2), with 66.7 fF of extracted wiring capacitance in all.
 
-The counter misses the INL row at the 1000-step setting because of the start of a frame. CASN idles near V_CAS less the cascode's threshold (0.79 V at tt), well above where it sits while counting (0.52 V after five counts at the 1000-step setting at tt, in tests/test_counter_empty.py). The first counts of a frame therefore draw most of their charge from CASN and not from INT, and INT even rises over the first two. On the extracted netlist the frame loses 3.0 to 4.1 steps before its steps settle, all at the top of the staircase, and the INL of the 1000-step frame comes to 2.8 to 3.9 steps against a limit of 2 (table above). At the 10-step and 100-step settings the same start-up loses only 0.04 to 0.05 and 0.35 to 0.48 steps. The short form and the long form agree on all of this within the test's bars, so the miss is the design's and not the bench's.
+The bias point comes from `python3 -m ravic.sizing.counter --extracted --dry-run`, which runs the short form at slow_hot on a grid of V_TX and V_CAS and ranks the points by their smallest margin to headroom_mtx, headroom_cas, inl and gain_coarse. It ranked V_TX = 0.92 V, V_CAS = 1.08 V first (smallest margin +2.9 %, with the INL at 1.94 steps) and V_TX = 0.915 V, V_CAS = 1.07 V fourth (+1.2 %, the coarse end at 9.88 steps, the INL at 1.77 steps). We took the fourth. Both coarse figures come out the same in every run of the same layout, while the INL moved between 1.94 and 1.98 steps at the first point with the bench's calibration path, so the wider INL margin is the safer one. The margins are thin either way: at slow_hot the coarse end is 1.2 % under its 10 steps and M_TX's fine headroom 3.8 % over its 4 U_T.
 
-The INL of a frame also depends on where in the cycle INT is read. After each transfer the cascode refills CASN from INT over most of the next cycle, so early in a cycle part of the last count's charge has not yet left INT, and the start-up looks larger. The long form's record at tt gives 3.969 steps read at 1 ns and 3.186 steps read at 4.7 ns (3.887 and 3.095 at fast_cold), from
+## Spread of the step
 
-    python3 -c "from ravic.sizing import characterise as c; t, (v,) = c.read_table('build/characterise/long_tt/int.txt', 1); s = c.staircase(t, v, 10e-9, 1e-9); print(c.inl(s - s[0] + 1.8, 1.8, 1.0, clamp=1e-3))"
+Each device's share of the spread was found by moving its threshold (or a MIM's capacitance) by its one-sigma mismatch, one device at a time, at V_GAIN fixed at the tt calibration, on the schematic at tt (`python3 -m ravic.sizing.spread shares`). One sigma follows the kit's model, 3.356 mV / sqrt(W L) for the nfet times its geometry factors, so a minimum NMOS has 55 mV and M_TX 11.2 mV.
 
-after tests/test_counter_long.py, with 4.7e-9 in place of 1e-9 for the second figure. The bench reads at 4.7 ns, the latest phase before the next transfer. It lies in the count pulse, the only part of the cycle before the first transfer in which INC sits where it sits in every later cycle. That makes its INL the most favourable of the phases tried, and a column converter that read INT 1 ns into the cycle would see 0.8 steps more.
+| Device | W/L (um) | Sigma | 10 steps | 100 steps | 1000 steps |
+|---|---|---|---|---|---|
+| M_TX (xmtx) | 0.42/0.8 | 11.20 mV | -3.64 % | -16.12 % | -22.03 % |
+| TX gate NMOS (xmtgn) | 0.42/0.15 | 55.45 mV | +0.17 % | -1.05 % | -1.39 % |
+| cascode (xmcas) | 0.6/0.5 | 11.17 mV | -0.44 % | -0.63 % | -0.65 % |
+| C_INT (xcint) | 2/2 | 0.22 % | -0.21 % | -0.19 % | -0.24 % |
+| count switch (xmpdq) | 1/0.15 | 20.41 mV | -0.03 % | -0.15 % | -0.23 % |
+| 23 other devices and C_INC | | | 0.13 % or less each | 0.11 % or less | 0.11 % or less |
+| root-sum-square | | | 3.68 % | 16.16 % | 22.09 % |
+| 40 Monte Carlo samples, sigma/mean | | | 3.66 % | 17.40 % | 25.77 % |
 
-Equation (3) by hand misses by +23 %, for the two reasons given under Operation. The differential form cancels both and lands at +1.1 %.
+The root-sum-square agrees with the Monte Carlo within 20 % at every setting (+0.4 %, -7.1 % and -14.3 %). At 1000 steps it falls short because the step goes as exp(-V_T / n U_T): a one-sigma rise of the threshold lowers the step less than a fall raises it. Taken as the root-sum-square of ln(1 + change), it gives 25.33 %, within 2 % of the Monte Carlo. With 40 samples the Monte Carlo's own sigma is known to about 11 %.
 
-The cascode has no headroom at the bottom of the swing at the 1000-step setting at slow_hot (waveforms in build/characterise/headroom_slow_hot_1000). TX's rising edge lifts CASN through M_TX's gate capacitance from 0.59 V to 0.92 V, and with only a few millivolts of V_ex the transfer pulls it back down to just 0.75 V by the end of the pulse, above INT at 0.62 V.
+So M_TX's threshold is almost the whole spread, as in the first counter, and the redesign for CASN's history has not changed it. The spread bench on the extracted layout gives 19.1 % and 26.1 % at 100 and 1000 steps over 40 samples, against 5 % in both stretch rows. A threshold that cancels needs INC's start level set through M_TX itself, as in attempt 2, which gave 7.6 % at 1000 steps.
 
-At the 1000-step setting an empty cycle that follows a burst of counts moves INT by about 1.3 mV, more than a whole step. After the burst CASN sits 0.27 V (tt) to 0.35 V (slow_hot) below its idle level, and the cascode refills it from INT over many cycles, about 3 mV in twenty cycles (1.0 mV at the bottom at slow_hot, where the cascode is strongly on). The charge of a count therefore reaches INT over many cycles, and the step depends on how the counts are spaced. From rest, empty cycles move INT by about 1 uV.
+## History of a count
+
+Every count's charge must be on INT by the time SEL reads it, to within a tenth of a fine step, whether the count came first in the frame, alone, in a burst or long before SEL. tests/test_counter_history.py runs each case as a real frame on the schematic at slow_hot and fast_cold, at the 1000-step setting's V_GAIN: 16 priming cycles under RST_INT, then the counts, then empty cycles. The bar is a tenth of the settled 1000-step step of the short form. The 1000-cycle frames run at reltol 1e-6 with a 1 ns step cap and gmin cut to 1e-15 S, because ngspice's default gmin of 1e-12 S alone takes 0.3 to 0.8 uV a cycle from INT at tt. One case reruns its first 100 empty cycles with the bench's 20 ps cap and agrees within 0.01 uV.
+
+| Case | slow_hot | fast_cold | Bar |
+|---|---|---|---|
+| INT moved over one empty cycle between the last count and SEL | -0.29 uV | -0.10 uV | 100.0 / 101.6 uV |
+| INT moved over 1000 empty cycles between the last count and SEL | -288.7 uV | -101.8 uV | as above, missed |
+| INT moved over a dark frame of 1000 cycles after RST_INT | -333.6 uV | -122.5 uV | as above, missed |
+| a count after 1000 empty cycles against one right after priming | +1.02 uV | +1.89 uV | as above |
+
+CASN no longer carries charge between counts: a count after a long idle is worth the same as one right after the priming cycles, and a count read one cycle later has moved by well under a microvolt. The two long cases miss for another reason (C9 of doc/design_review.rst). When RST_INT falls, the long reset PMOS couples INT 49 mV (slow_hot) to 86 mV (fast_cold) above VDD, and the reset PMOS and the select gate's PMOS, their gates at VDD, then draw INT back in weak inversion. With INT held 40 to 50 mV under VDD it moves only 0.003 to 0.005 uV a cycle. tests/test_counter_empty.py keeps its twenty empty cycles at the top, middle and bottom of the swing, from rest and after a burst of five counts, at slow_hot and tt: every case moves INT by less than 0.12 uV a cycle, where the first counter moved it by 1.3 mV after a burst.
+
+## Characterisation
+
+Every run uses the cycle of benches/counter_stimulus.sp and the V_GAIN values that the short form calibrates at the same corner, on the schematic, through ravic/sizing/runner.py with one ngspice thread. ravic/sizing/characterise.py reads INT at the read moment (1.9 ns into the cycle after a count) and takes the end of a transfer 9.45 ns into its cycle. The transfer and empty-cycle decks start CASN from VSS and count through the priming cycles while SEL holds INT at the wanted level from the column, so that a run starts where a frame would have left CASN. The figures below are from `python3 -m pytest -q -n 3 -rxX tests/test_counter_long.py tests/test_counter_eq3_hand.py tests/test_counter_headroom.py` (77 passed, 4 listed misses) and tests/test_counter_empty.py and tests/test_counter_history.py, all at the final bias.
+
+**Short form.** benches/counter.sp calibrates V_GAIN for 10, 30, 100 and 1000 steps, measures the step at eleven levels of INT at five settings, and counts a frame from RST_INT at the 10-, 100- and 1000-step settings. Each fine setting's middle level first counts 20 to 60 times from a low CASN (C8), and its calibration trials count 20 times. counter_post.py joins the frame's counts to the settled levels where two counts in a row agree within 10 uV and takes the INL over that staircase. A level's extrapolated settling may be 5 % of its step, at least 50 uV. The steps at the highest V_GAIN are counted one resolution (10 uV) larger, so steps_fine is a lower bound where that step comes near the resolution (fast_cold). If the staircases can't be used, the post prints eq3 alone from the calibration, so a wrong C_INT still shows, and every other row fails as not measured.
+
+**Long form against short form.** benches/counter_long.sp counts a real frame (16 priming cycles, INT from VDD, CASN from VSS) once a cycle until INT is 12 steps below the bottom of the swing, at the 1000-step setting at tt and fast_cold. Its step at each of the short form's levels must match within 10 uV, its INL within 0.5 steps and its steps to full swing within 1 %. All pass. The short form at tolerances ten times tighter with a 5 ps cap moves the steps by less than 10 uV (pass). The deck cut down to the one staircase differs from the full bench by 5.34 uV at level 10, against its bar of 1 uV, and is a listed miss.
+
+**Equation (3) by hand.** At the 10-step setting at tt the hand step is 79.81 mV against a simulated 99.68 mV, +24.9 % against a bar of 15 %, a listed miss (C5): CNT's falling edge leaves INC 29.0 mV below V_GAIN, 11.6 mV of step, and INT falls 5.8 mV more as CAS and TX fall. The differential slope between the 10- and 30-step settings is 0.4032 (+0.8 %), and with C_INT halved 0.7948 (+98.7 %), which fails as it must.
+
+**Headroom.** At slow_hot, with the measured transfer ending within 1 mV of INT = 0.62 V, the 10-step setting gives M_TX 147.5 mV (4.30 U_T) and the cascode 248.8 mV (7.25 U_T). The 1000-step setting gives M_TX 133.4 mV (3.89 U_T) and the cascode 78.6 mV (2.29 U_T), both listed misses on the schematic. On the extracted layout the bench gives M_TX 4.14 U_T there, so row headroom_mtx_fine holds and only the cascode's row is open.
 
 ## Cost
 
-Core-seconds are user plus system time of ngspice on one core (`taskset -c 0`), from the runs above. A test file runs the short form once at each corner it needs, and the file rows include those runs.
+Core-seconds are user plus system time on this machine, with other jobs on the other cores, so one figure is good to perhaps 15 %.
 
 | Run | Core-seconds | Command |
 |---|---|---|
-| Short form (benches/counter.sp) on the schematic, one corner | 82.7 (tt) | `taskset -c 0 python3 -m ravic.sizing.characterise tt` |
-| Short form on the extracted netlist, signoff and ngspice together | 82.7 (tt), 76.1 (slow_hot), 98.2 (fast_cold) | `taskset -c 0 /usr/bin/time signoff sim signoff/ravic_sky130.toml counter --corner tt` and the other two corners |
-| Short form inside the long-form file | 83.7 (tt), 81.0 (fast_cold) | tests/test_counter_long.py |
-| Long form, one corner | 137.8 (tt), 139.1 (fast_cold) | tests/test_counter_long.py |
-| Short form's 1000-step staircase and frame at bench tolerances / ten times tighter | 16.4 / 41.0 | tests/test_counter_long.py |
-| Equation (3): hand step, slope, slope with C_INT halved | 1.6, 3.0, 4.1 | tests/test_counter_eq3_hand.py |
-| Headroom, 10-step / 1000-step (landing runs included) | 1.9 / 2.3 | tests/test_counter_headroom.py |
-| Empty cycles, twelve runs together | 50.0 | tests/test_counter_empty.py |
-| tests/test_counter_long.py, whole file (python3 included) | 504.2 | `taskset -c 0 /usr/bin/time python3 -m pytest -q -s -rxX tests/test_counter_long.py` |
-| tests/test_counter_eq3_hand.py, whole file | 86.2 | as above |
-| tests/test_counter_headroom.py, whole file | 69.2 | as above |
-| tests/test_counter_empty.py, whole file | 199.5 | as above |
-| All four files in one session, the short form run once a corner | 635.9 | `taskset -c 0 /usr/bin/time python3 -m pytest -q -rxX tests/test_counter_long.py tests/test_counter_eq3_hand.py tests/test_counter_headroom.py tests/test_counter_empty.py` |
+| `signoff run signoff/ravic_sky130.toml`, whole: counter bench at three corners, spread bench 40 samples, inc bench, drc, lvs, pex and the c_int_halved fault | 1880 (8.6 min on the wall) | `time signoff run signoff/ravic_sky130.toml` |
+| short form, one corner, schematic | 150 to 210 | tests and `python3 -m ravic.sizing.spread params` |
+| spread bench, one sample | 9 to 12 | signoff's spread runs |
+| tests/test_counter_long.py, eq3_hand and headroom together | 1210 (14.3 min on the wall with 3 workers) | the pytest command above |
+| tests/test_counter_empty.py, whole file | 337 | `python3 -m pytest -q tests/test_counter_empty.py` |
+| tests/test_counter_history.py, whole file | 568 | `python3 -m pytest -q tests/test_counter_history.py` |
 
-The long-form file took 435.0 and 504.2 core-seconds in two runs on identical inputs, the second with other jobs on the other cores, so one run's figure is good to about 15 %.
+The short form costs about twice what it did in the first counter, because the fine settings now count 20 to 60 times before they measure (C8).
