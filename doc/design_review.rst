@@ -115,7 +115,7 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
    * - C4
      - INC carried 5.93 fF of extracted wiring capacitance on C_INC's 18.49 fF, 32 %, where the plan asks for under 10 %.
      - medium
-     - Partly. The MIM array now joins each capacitor's units along the gaps between units, with via3 only at the corners a plate uses, and INC's drop lands beside M_TX, which brings INC's wiring to 3.14 fF, 17 %. Of that, 1.76 fF is INC's met4 joining the two C_INC units over the bottom plate. Under 10 % needs larger MIM units, which the pixel's area (issue 3) must allow.
+     - Partly. The MIM array now joins each capacitor's units along the gaps between units, with via3 only at the corners a plate uses, and INC's drop lands beside M_TX, which brings INC's wiring to 3.14 fF, 17 %. Of that, 1.76 fF is INC's met4 joining the two C_INC units over the bottom plate. Under 10 % needs larger MIM units, which the pixel's area must allow once the gate logic is drawn.
      - benches/inc_wiring.py, row inc_wiring on the extracted netlist in `signoff run` (open); tests/test_inc_wiring.py.
    * - C5
      - Equation (3) by hand with V_ex = V_end - V_GAIN misses the simulated 10-step step. CNT's falling edge injects charge through the 1 um count switches and leaves INC below V_GAIN.

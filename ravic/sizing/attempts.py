@@ -192,16 +192,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("topology", choices=sorted(SIZES) + ["ratio"])
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--corner", default="tt", help="corner of the swing profile; the spread runs at tt")
     args = parser.parse_args(argv)
     try:
         if args.topology == "ratio":
             for name, slope in ratio_slopes(args.jobs).items():
                 print(f"ratio at {name}: slope {slope:.3f} V/V against 0.8, {(slope / 0.8 - 1) * 100:+.1f} %")
             return 0
-        v_gain, (top, middle, bottom) = swing_profile(args.topology)
-        print(f"{args.topology} at tt, V_GAIN {v_gain:.4f} V: step {top * 1e6:.2f} / {middle * 1e6:.2f} / "
+        v_gain, (top, middle, bottom) = swing_profile(args.topology, args.corner)
+        print(f"{args.topology} at {args.corner}, V_GAIN {v_gain:.4f} V: step {top * 1e6:.2f} / {middle * 1e6:.2f} / "
               f"{bottom * 1e6:.2f} uV at the top, middle and bottom, bottom against top {(bottom / top - 1) * 100:+.2f} %")
-        if args.topology == "split":
+        if args.topology == "split" and args.corner == "tt":
             for target in (10e-3, 1e-3):
                 v_gain, mean, relative = spread(args.topology, target, args.jobs)
                 print(f"split at tt, V_GAIN {v_gain:.4f} V: {SAMPLES} samples, mean step {mean * 1e6:.1f} uV, "

@@ -56,13 +56,13 @@ The redesign started from the spread of the step (the next section) and the hist
 
 | Attempt | What changed | Figures | Command |
 |---|---|---|---|
-| 0 | issue 2's counter, DC cascode | inl 3.88 / 3.79 / 2.83 steps (tt / slow_hot / fast_cold), from a start-up loss of 3.0 to 4.1 steps; empty cycles after a burst 1.3 mV each; spread 3.4 / 16.6 / 24.7 % at 10 / 100 / 1000 steps; headroom_cas_fine -0.48 U_T; eq3 +9.8 / -2.3 / +16.3 %; steps_coarse 8.15 / 8.91 / 7.71; steps_fine 3928 / 1127 / 10501 | `signoff sim signoff/ravic_sky130.toml counter` at commit 30aab43 |
+| 0 | the first counter, DC cascode | inl 3.88 / 3.79 / 2.83 steps (tt / slow_hot / fast_cold), from a start-up loss of 3.0 to 4.1 steps; empty cycles after a burst 1.3 mV each; spread 3.4 / 16.6 / 24.7 % at 10 / 100 / 1000 steps (40 samples, as the architecture's counter section gives them); headroom_cas_fine -0.48 U_T; eq3 +9.8 / -2.3 / +16.3 %; steps_coarse 8.15 / 8.91 / 7.71; steps_fine 3928 / 1127 / 10501 | `signoff sim signoff/ravic_sky130.toml counter` at commit 30aab43 |
 | 1 | fill through M_TX, CASN reset to V_R = 1.0 V in every count | step at 1000 steps, schematic, tt: 1033.3 / 1000.7 / 953.8 uV at the top, middle and bottom of the swing, -7.7 % | `python3 -m ravic.sizing.attempts reset` |
 | 2 | as 1, with a second device on the cascode's gate between the reset node and the cascode, so the cascode's own source keeps its level | 1000.2 / 999.7 / 991.5 uV, -0.9 %; 20 mismatch samples at tt: 5.9 % at 10 mV, 7.6 % at 1 mV | `python3 -m ravic.sizing.attempts split` |
 | 3 | CASN held, C_INC : C_INT = 4 : 5, V_TX 0.85 V, V_CAS 1.05 V | equation (3)'s slope 0.615 V/V at tt and 0.536 at slow_hot against 0.8, -23 % and -33 % | `python3 -m ravic.sizing.attempts ratio` |
 | 4 | CASN held, 2 : 5 (adopted) | the Results section | `signoff run signoff/ravic_sky130.toml` |
 
-Attempt 1 shows why a reset of CASN fails the INL. Each count pays CASN's charge from its reset level down to where the transfer leaves it, and that end level follows INT through the cascode's drain-induced barrier lowering (about 5 mV over the swing) and through the cascode channel's share of charge on INT's side. With 0.7 fF on CASN this is about 5 aC per count that changes over the swing, 10 % of a 46 aC fine step, and an INL near 6 steps. Attempt 2 moves the reset node below a second device that shields it from INT, which brings the swing dependence down to 0.9 % and the spread at 1000 steps from about 25 % to 7.6 %. It was not carried to sign-off here. It needs a two-level TX line and a bias line for V_R, its fine end could not be calibrated at slow_hot in a first try (no V_GAIN between 0.3 and 1.35 V gave a 1 mV step with V_R at 0.55 or 0.75 V), and the threshold of the minimum-size second device then sets the spread. It is the candidate for the spread rows.
+Attempt 1 shows why a reset of CASN fails the INL. Each count pays CASN's charge from its reset level down to where the transfer leaves it, and that end level follows INT through the cascode's drain-induced barrier lowering (about 5 mV over the swing) and through the cascode channel's share of charge on INT's side. With 0.7 fF on CASN this is about 5 aC per count that changes over the swing, 10 % of a 46 aC fine step, and an INL near 6 steps. Attempt 2 moves the reset node below a second device that shields it from INT, which brings the swing dependence down to 0.9 % and the spread at 1000 steps from about 25 % to 7.6 %. It was not carried to sign-off here. It needs a two-level TX line and a bias line for V_R, its fine end could not be calibrated at slow_hot as it stands (no V_GAIN between 0.65 and 1.35 V gives a 1 mV step, `python3 -m ravic.sizing.attempts split --corner slow_hot`), and the threshold of the minimum-size second device then sets the spread. It is the candidate for the spread rows.
 
 Attempt 3 tried a larger C_INC to win headroom at the fine end (next paragraph). The ratio also moves the 30-step setting's start of INC into the transfer's weak-inversion tail, where INC's end level still depends on its start by about exp(-V_ex / n U_T). The step then falls more slowly with V_GAIN than C_INC/C_INT, and the differential form of equation (3) misses by -23 % at tt and -33 % at slow_hot against the row's 20 %. With 2 : 5 the 30-step setting starts 83 mV below the end, and the differential form holds within 14 %.
 
