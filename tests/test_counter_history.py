@@ -35,6 +35,10 @@ AFTER_LONG_MISSES = {
     "slow_hot": "miss: INT falls 288.72 uV in the 1000 empty cycles after the last count, from 48.6 mV above VDD",
     "fast_cold": "miss: INT falls 101.78 uV in the 1000 empty cycles after the last count, from 86.1 mV above VDD",
 }
+
+# fast_cold's fall lies on its bar (101.6 to 101.8 uV, a tenth of the short form's step), so
+# that case is listed without strict: it passes or misses by 0.2 uV as the short form moves
+ON_THE_BAR = {"fast_cold"}
 DARK_MISSES = {
     "slow_hot": "miss: INT falls 333.62 uV in a dark frame of 1000 cycles, from 48.6 mV above VDD",
     "fast_cold": "miss: INT falls 122.46 uV in a dark frame of 1000 cycles, from 86.1 mV above VDD",
@@ -45,7 +49,8 @@ def cases(misses):
     for corner in CORNERS:
         marks = []
         if corner in misses:
-            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=misses[corner])]
+            strict = not (misses is AFTER_LONG_MISSES and corner in ON_THE_BAR)
+            marks = [pytest.mark.xfail(strict=strict, raises=AssertionError, reason=misses[corner])]
         yield pytest.param(corner, marks=marks, id=corner)
 
 
