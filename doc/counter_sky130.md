@@ -116,11 +116,11 @@ Every count's charge must be on INT by the time SEL reads it, to within a tenth 
 | Case | slow_hot | fast_cold | Bar |
 |---|---|---|---|
 | INT moved over one empty cycle between the last count and SEL | -0.29 uV | -0.10 uV | 100.0 / 101.6 uV |
-| INT moved over 1000 empty cycles between the last count and SEL | -288.7 uV | -101.8 uV | as above, missed |
+| INT moved over 1000 empty cycles between the last count and SEL | -288.7 uV | -101.8 uV | as above; missed at slow_hot, on the bar at fast_cold |
 | INT moved over a dark frame of 1000 cycles after RST_INT | -333.6 uV | -122.5 uV | as above, missed |
 | a count after 1000 empty cycles against one right after priming | +1.02 uV | +1.89 uV | as above |
 
-CASN no longer carries charge between counts: a count after a long idle is worth the same as one right after the priming cycles, and a count read one cycle later has moved by well under a microvolt. The two long cases miss for another reason (C9 of doc/design_review.rst). When RST_INT falls, the long reset PMOS couples INT 49 mV (slow_hot) to 86 mV (fast_cold) above VDD, and the reset PMOS and the select gate's PMOS, their gates at VDD, then draw INT back in weak inversion. With INT held 40 to 50 mV under VDD it moves only 0.003 to 0.005 uV a cycle. tests/test_counter_empty.py keeps its twenty empty cycles at the top, middle and bottom of the swing, from rest and after a burst of five counts, at slow_hot and tt: every case moves INT by less than 0.12 uV a cycle, where the first counter moved it by 1.3 mV after a burst.
+CASN no longer carries charge between counts: a count after a long idle is worth the same as one right after the priming cycles, and a count read one cycle later has moved by well under a microvolt. The bar is a tenth of the short form's step at that corner, so it moves a little with the short form: at fast_cold the 1000-cycle case missed by 0.2 uV against a bar of 101.6 uV in the characterisation run and passed against 101.8 uV in the tests of `.ci/run` on commit b3b96c4, after the short form's fine settings were given more warm counts; it is listed as a miss without strict. The long cases miss for another reason (C9 of doc/design_review.rst). When RST_INT falls, the long reset PMOS couples INT 49 mV (slow_hot) to 86 mV (fast_cold) above VDD, and the reset PMOS and the select gate's PMOS, their gates at VDD, then draw INT back in weak inversion. With INT held 40 to 50 mV under VDD it moves only 0.003 to 0.005 uV a cycle. tests/test_counter_empty.py keeps its twenty empty cycles at the top, middle and bottom of the swing, from rest and after a burst of five counts, at slow_hot and tt: every case moves INT by less than 0.12 uV a cycle, where the first counter moved it by 1.3 mV after a burst.
 
 ## Characterisation
 
