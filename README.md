@@ -22,7 +22,7 @@ The first block is the charge-transfer counter (`charge_counter`) on SKY130.
 | Folder | Contents |
 |---|---|
 | ravic/kits | one module per kit: layers, drawing rules, device names, supply and swing |
-| ravic/layout | primitives: transistor with fingers, via stack, guard ring, routed strap, MIM unit and array |
+| ravic/layout | primitives: transistor with fingers, via stack, guard ring, routed strap, MIM unit and array, inverter with a PMOS-to-NMOS strength knob, matched pair |
 | ravic/cells | the cells, drawn from the primitives and the sizing file |
 | ravic/sizing | the batch ngspice runner and the sizing studies |
 | circuits | hand-written SPICE subcircuits, sizes filled in from sizing/ |
