@@ -10,7 +10,7 @@ from pathlib import Path
 from ravic import kits
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("charge_counter",)
+CELLS = ("charge_counter", "gated_counter_pixel")
 TOKEN = re.compile(r"\{(\w+)\}")
 
 
@@ -59,8 +59,13 @@ def build_cell(cell, kit_name, out, root=ROOT, layout=True):
 
     if not layout:
         return
+    # A cell module that reads more than its own table names them all in TABLES, in draw's order.
     module = importlib.import_module(f"ravic.cells.{cell}")
-    layout = module.draw(kit, sizing[cell])
+    tables = getattr(module, "TABLES", (cell,))
+    missing = [table for table in tables if table not in sizing]
+    if missing:
+        raise BuildError(f"sizing/{kit_name}.toml has no [{'], ['.join(missing)}] table for {cell}")
+    layout = module.draw(kit, *(sizing[table] for table in tables))
     gds_dir = Path(out) / "gds"
     gds_dir.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_dir / f"{cell}.gds"))

@@ -75,31 +75,49 @@ class Counter:
     the point in um where the via stack from their top plates lands on met2.
     """
 
+    name = NAME
+    early = ()  # switching nets routed right after the quiet ones
+
     def __init__(self, kit, sizes):
+        self._start(kit, {NAME: sizes})
+        self._counter()
+        self._finish()
+
+    def _start(self, kit, tables):
         kit = kit_of(kit)
-        if not hasattr(sizes, "get"):
-            raise LayoutError(f"sizes must be the [charge_counter] table, not {sizes!r}")
-        self.kit, self.sizes = kit, sizes
+        for table, sizes in tables.items():
+            if not hasattr(sizes, "get"):
+                raise LayoutError(f"sizes must be the [{table}] table, not {sizes!r}")
+        self.kit, self.tables, self.sizes = kit, tables, tables[NAME]
         self.drops = {}
         self.rows = 0
         self.track = round(kit.TRACK * 1000)
         self.layout = db.Layout()
         self.layout.dbu = kit.DBU
-        self.top = Canvas(kit, self.layout, NAME)
+        self.top = Canvas(kit, self.layout, self.name)
         self.pins = {}  # net: [set of nodes]
         self.reserved = {}  # node: net
         self.halo = {}  # node: net, free only for that net
         self.devices = {}  # device: {terminal: [node]}
 
+    def _counter(self):
         self._rows()
         self._array()
         self._bands()
         self._drops()
+
+    def _finish(self, drawn=None):
+        """Rails, routes and labels; drawn holds routes already fixed, as net: (nodes, edges)."""
         self._rails()
-        routes = _Router(self.columns, self.rows, self.reserved, self.halo, quiet=("INC", "INT")).route(self.pins)
-        self.routes = routes
-        self._draw_routes(routes)
+        self._route()
+        self._draw_routes(self.routes)
+        if drawn:
+            self._draw_routes(drawn)
         self._labels()
+
+    def _route(self):
+        router = _Router(self.columns, self.rows, self.reserved, self.halo, quiet=("INC", "INT"), early=self.early)
+        self.routes = router.route(self.pins)
 
     # grid
     def x(self, column):
@@ -115,12 +133,13 @@ class Counter:
             raise LayoutError(f"terminal at {point} is off the routing grid")
         return layer, int(column), int(row)
 
-    def size(self, key):
-        if key not in self.sizes:
-            raise LayoutError(f"the sizing table has no {key}")
-        value = self.sizes[key]
+    def size(self, key, table=NAME):
+        sizes = self.tables[table]
+        if key not in sizes:
+            raise LayoutError(f"the sizing table [{table}] has no {key}")
+        value = sizes[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LayoutError(f"{key} = {value!r} in the sizing table is not a number")
+            raise LayoutError(f"{key} = {value!r} in the sizing table [{table}] is not a number")
         return value
 
     def rows_for(self, reach):
@@ -149,10 +168,10 @@ class Counter:
         self.row_logic_p = self.pmos_ring_top + max(3, below(widest(LOGIC_P)))
         self.row_vdd = self.row_logic_p + 3
 
-    def _place_chain(self, devices, nets, kind, column, row, body):
+    def _place_chain(self, devices, nets, kind, column, row, body, table=NAME):
         """Place a chain with its first source on (column, row); returns the column of its last drain."""
         for index, (name, width_key, length_key, gate) in enumerate(devices):
-            drawn = transistor(self.kit, kind, self.size(width_key), self.size(length_key), 1, "top",
+            drawn = transistor(self.kit, kind, self.size(width_key, table), self.size(length_key, table), 1, "top",
                                body if index == 0 else None, layout=self.layout)
             self.top.cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(db.Point(self.x(column), self.y(row)))))
             offset = db.DVector(self.x(column) / 1000, self.y(row) / 1000)
@@ -166,11 +185,12 @@ class Counter:
             column += round(drawn.pitch * 1000) // self.track
         return column
 
-    def _offsets(self, devices, kind):
+    def _offsets(self, devices, kind, table=NAME):
         """Column of each net along a chain, from its first source."""
         offsets = [0]
         for _, width_key, length_key, _ in devices:
-            drawn = transistor(self.kit, kind, self.size(width_key), self.size(length_key), 1, "top", None, layout=self.layout)
+            drawn = transistor(self.kit, kind, self.size(width_key, table), self.size(length_key, table), 1, "top", None,
+                               layout=self.layout)
             offsets.append(offsets[-1] + round(drawn.pitch * 1000) // self.track)
         return offsets
 
@@ -207,6 +227,7 @@ class Counter:
         region = db.Region(self.top.cell.begin_shapes_rec(self.top.layer("nwell")))
         well = region.bbox()
         self.top.box("nwell", well.left, well.bottom, well.right, well.top)
+        self.well = well
         self.columns = max(right, last + 4) + 1
 
     def _ring(self, kind, net, left, bottom, right, top):
@@ -218,6 +239,7 @@ class Counter:
         nodes = [(MET1, column, row) for column in range(left, right + 1) for row in (bottom, top)]
         nodes += [(MET1, column, row) for column in (left, right) for row in range(bottom + 1, top)]
         self.pin(net, nodes)
+        return ring
 
     def _array(self):
         units = {}
@@ -226,7 +248,7 @@ class Counter:
             if count != self.size(f"{key}_units"):
                 raise LayoutError(f"the MIM pattern has {count} units of {net}, the sizing table {key}_units = {self.size(f'{key}_units')}")
             units[letter] = (self.size(f"{key}_w"), self.size(f"{key}_l"))
-        self.array = mim_array(self.kit, COUNTER_PATTERN, units, name=f"{NAME}_mim", edges=EDGES)
+        self.array = mim_array(self.kit, COUNTER_PATTERN, units, name=f"{self.name}_mim", edges=EDGES)
         cell = import_cell(self.layout, self.array.cell)
 
         # The array sits on the cell's bottom edge, with the bottom plate's strip on the first
@@ -362,8 +384,9 @@ class Counter:
 class _Router:
     """Maze router on two metals of one grid; every pin is a set of nodes already drawn.
 
-    The supplies go first, then the quiet nets, then the rest. A wire that runs beside a quiet
-    net on the same metal costs more, to keep switching nets from coupling into INC and INT.
+    The supplies go first, then the quiet nets, the early ones and the rest. A wire that runs
+    beside a quiet net on the same metal costs more, to keep switching nets from coupling into
+    INC and INT.
     """
 
     VIA_COST = 3
@@ -371,12 +394,13 @@ class _Router:
     BESIDE_QUIET = 6
     SUPPLIES = ("VSS", "VDD")
 
-    def __init__(self, columns, rows, reserved, halo, quiet=()):
+    def __init__(self, columns, rows, reserved, halo, quiet=(), early=()):
         self.columns, self.rows = columns, rows
-        self.reserved, self.halo, self.quiet = reserved, halo, set(quiet)
+        self.reserved, self.halo, self.quiet, self.early = reserved, halo, set(quiet), set(early)
 
     def route(self, pins):
-        order = sorted(pins, key=lambda net: (net not in self.SUPPLIES, net not in self.quiet, -len(pins[net]), net))
+        order = sorted(pins, key=lambda net: (net not in self.SUPPLIES, net not in self.quiet, net not in self.early,
+                                              -len(pins[net]), net))
         for _ in range(len(order) + 1):
             owner = dict(self.reserved)
             routes, failed = {}, None
