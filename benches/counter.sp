@@ -1,8 +1,8 @@
-* counter: charge_counter step, staircase and headroom (short form)
+* counter: the pixel's counter step, staircase and headroom, photons through the SPAD model and the sampler (short form)
 .include $ROOT/build/sky130/counter_params.sp
-.include $ROOT/benches/counter_stimulus.sp
+.include $ROOT/benches/pixel_cycle.sp
 
-Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter
+Xdut SEG_OPEN SEG_CLOSE SPAD RST_INC CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS gated_counter_pixel
 
 * levels the control script reads from nodes
 Vpar_swing par_swing 0 {swing}
@@ -13,9 +13,10 @@ Vpar_prime par_prime 0 {prime_cycles}
 Vpar_cas par_cas 0 {v_cas}
 Bpar_temp par_temp 0 v=temper
 
-* every run starts from INT and CASN set here
+* every run starts from INT and CASN set here, and the SPAD output low, where
+* its two 1 GOhm switches would otherwise hold it at mid-supply
 .param int_start={vdd} casn_start={v_cas - 0.6}
-.ic v(xdut.int)={int_start} v(xdut.casn)={casn_start}
+.ic v(xdut.xcnt.int)={int_start} v(xdut.xcnt.casn)={casn_start} v(spad)=0
 
 * A fine step is 1 mV on INT (40 aC on C_INT) and must be resolved to 10 uV,
 * so the tolerances are tightened and the time step is capped at 20 ps.
@@ -234,7 +235,7 @@ while done = 0
       alterparam prime = 0
 
       * meas keeps about seven digits, so INT is measured from int_ic
-      let dint = v(xdut.int) - int_ic
+      let dint = v(xdut.xcnt.int) - int_ic
       meas tran m_f find dint at=$&t_top > counter_meas.txt
       let m_last = m_f
       let frame_ns = frame_phase*1e9
@@ -400,18 +401,18 @@ while done = 0
   let t_h = (warm + 1)*cycle + h_phase
   let t_stop = t_b + 0.1e-9
   tran 20p $&t_stop 0 20p
-  let dint = v(xdut.int) - int_ic
+  let dint = v(xdut.xcnt.int) - int_ic
   meas tran m_0 find dint at=$&t_0 > counter_meas.txt
   meas tran m_a find dint at=$&t_a > counter_meas.txt
   meas tran m_b find dint at=$&t_b > counter_meas.txt
-  meas tran m_c0 find v(xdut.casn) at=$&t_0 > counter_meas.txt
-  meas tran m_ca find v(xdut.casn) at=$&t_a > counter_meas.txt
-  meas tran m_cb find v(xdut.casn) at=$&t_b > counter_meas.txt
-  meas tran m_c1 find v(xdut.casn) at=$&t_1 > counter_meas.txt
-  meas tran m_casn find v(xdut.casn) at=$&t_c > counter_meas.txt
-  meas tran m_hcasn find v(xdut.casn) at=$&t_h > counter_meas.txt
-  meas tran m_hinc find v(xdut.inc) at=$&t_h > counter_meas.txt
-  meas tran m_hint find v(xdut.int) at=$&t_h > counter_meas.txt
+  meas tran m_c0 find v(xdut.xcnt.casn) at=$&t_0 > counter_meas.txt
+  meas tran m_ca find v(xdut.xcnt.casn) at=$&t_a > counter_meas.txt
+  meas tran m_cb find v(xdut.xcnt.casn) at=$&t_b > counter_meas.txt
+  meas tran m_c1 find v(xdut.xcnt.casn) at=$&t_1 > counter_meas.txt
+  meas tran m_casn find v(xdut.xcnt.casn) at=$&t_c > counter_meas.txt
+  meas tran m_hcasn find v(xdut.xcnt.casn) at=$&t_h > counter_meas.txt
+  meas tran m_hinc find v(xdut.xcnt.inc) at=$&t_h > counter_meas.txt
+  meas tran m_hint find v(xdut.xcnt.int) at=$&t_h > counter_meas.txt
 
   * CASN settles over several counts, roughly geometrically, and the step
   * settles with it. Where CASN still drifts, the rest of the step's approach

@@ -1,9 +1,9 @@
-* spread: step of one counter at the 100-step and 1000-step settings, V_GAIN fixed at tt's calibration
+* spread: step of one pixel at the 100-step and 1000-step settings, V_GAIN fixed at tt's calibration
 .include $ROOT/build/sky130/counter_params.sp
-.include $ROOT/benches/counter_stimulus.sp
+.include $ROOT/benches/pixel_cycle.sp
 .include $ROOT/benches/spread_params.sp
 
-Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter
+Xdut SEG_OPEN SEG_CLOSE SPAD RST_INC CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS gated_counter_pixel
 
 * levels the control script reads
 .csparam gain_100={v_gain_100}
@@ -12,8 +12,9 @@ Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter
 .csparam primed={prime_cycles}
 .csparam supply={vdd}
 
-* a frame starts with INT at VDD and CASN at VSS, as after a long idle
-.ic v(xdut.int)={vdd} v(xdut.casn)=0
+* a frame starts with INT at VDD and CASN at VSS, as after a long idle, and the
+* SPAD output low
+.ic v(xdut.xcnt.int)={vdd} v(xdut.xcnt.casn)=0 v(spad)=0
 
 * the short form's tolerances, which resolve 10 uV of a 1 mV step
 .options reltol=1e-6 vntol=1e-7 abstol=1e-13
@@ -51,7 +52,7 @@ while setting < length(gains)
 
   * meas keeps about seven digits, so INT is measured from VDD, and its
   * lines go to spread_meas.txt so that run.log holds no other "name = value"
-  let dint = v(xdut.int) - supply
+  let dint = v(xdut.xcnt.int) - supply
   meas tran m_first find dint at=$&t_first > spread_meas.txt
   meas tran m_last find dint at=$&t_last > spread_meas.txt
   let step_mv = (m_first - m_last)/averaged[setting]*1e3

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ravic import build
-from ravic.sizing import runner
+from ravic.sizing import characterise as ch, runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "counter_post"
@@ -298,7 +298,7 @@ def test_bench_params_refuse_an_unknown_kit(tmp_path):
 def test_ratio_is_a_constant_of_the_bench():
     text = POST.read_text()
     assert re.search(r"^RATIO = 0\.4$", text, re.M)
-    deck = (ROOT / "benches" / "counter.sp").read_text()
+    deck = ch.counter_alone((ROOT / "benches" / "counter.sp").read_text())
     params = (ROOT / "build" / "sky130").as_posix()
     assert not re.search(r"c_in[ct]_(units|w|l)", deck + text)
     assert params not in deck
@@ -335,7 +335,7 @@ def fine_count(tmp_path, options, max_step):
 
 
 def test_short_form_resolves_ten_microvolts(tmp_path):
-    deck = (ROOT / "benches" / "counter.sp").read_text()
+    deck = ch.counter_alone((ROOT / "benches" / "counter.sp").read_text())
     options = re.search(r"^\.options (reltol=.*)$", deck, re.M).group(1)
     max_step = re.search(r"^  tran (\S+) \$&t_stop 0 (\S+)$", deck, re.M)
     assert max_step.group(1) == max_step.group(2)
@@ -358,7 +358,7 @@ def fine_staircase(tmp_path, corner, v_gain):
     """The short form's staircase at one V_GAIN on the schematic, with the calibration skipped."""
     build.build_cell("charge_counter", "sky130", tmp_path, layout=False)
     params = build.write_bench_params("sky130", tmp_path)
-    deck = (ROOT / "benches" / "counter.sp").read_text()
+    deck = ch.counter_alone((ROOT / "benches" / "counter.sp").read_text())
     deck = deck.replace("$ROOT/build/sky130/counter_params.sp", str(params)).replace("$ROOT", str(ROOT))
     preset = "\n".join([f"let set_vg[4] = {v_gain}", "let set_step[4] = swing/10000", "let set_casn[4] = casn_ic",
                         "let set_ok[4] = 1", "let stage = 2", "let setting = 4", "let job = 0",

@@ -17,6 +17,10 @@ from ravic.sizing import runner
 
 ROOT = runner.ROOT
 SCHEMATIC = ROOT / "build" / "sky130" / "spice" / "charge_counter.spice"
+PIXEL_SCHEMATIC = ROOT / "build" / "sky130" / "spice" / "gated_counter_pixel.spice"
+PIXEL_EXTRACTED = ROOT / "build" / "extracted" / "gated_counter_pixel.spice"
+PIXEL_DUT = "Xdut SEG_OPEN SEG_CLOSE SPAD RST_INC CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS gated_counter_pixel"
+COUNTER_DUT = "Xdut RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter"
 # One folder per pytest-xdist worker, since two workers may run the same corner at once;
 # outside xdist the runs stay in build/characterise.
 BUILD = ROOT / "build" / "characterise" / os.environ.get("PYTEST_XDIST_WORKER", "")
@@ -94,6 +98,52 @@ def read_deck(name, root=ROOT):
     return text.replace("$ROOT", str(root))
 
 
+def counter_alone(deck):
+    """A pixel bench with the counter alone in the pixel's place and Q driven by the bench.
+
+    The studies and most tests run this form, which takes about a third of the pixel's time;
+    tests/test_counter_pixel.py compares the two.
+    """
+    for pixel, counter in ((PIXEL_DUT, COUNTER_DUT), ("/benches/pixel_cycle.sp", "/benches/counter_stimulus.sp"),
+                           (" v(spad)=0", "")):
+        if deck.count(pixel) != 1:
+            raise CharacteriseError(f"the deck has {deck.count(pixel)} of {pixel!r}, expected one")
+        deck = deck.replace(pixel, counter)
+    return deck.replace("xdut.xcnt.", "xdut.")
+
+
+def pixel_netlists(netlist=None):
+    """The netlists a pixel bench needs: the extracted pixel alone, or the two schematics."""
+    if netlist is None:
+        netlist = PIXEL_EXTRACTED if PIXEL_EXTRACTED.is_file() else PIXEL_SCHEMATIC
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist missing: {netlist}")
+    if netlist.resolve() == PIXEL_SCHEMATIC.resolve():
+        return (SCHEMATIC, netlist)
+    return (netlist,)
+
+
+def pixel_bench(deck, netlist=None):
+    """A pixel bench and the netlists to run it on, with the counter's nets named as the netlist names them.
+
+    The schematic keeps the counter as the subcircuit Xcnt; the extracted pixel is flat, with
+    Xcnt's INT as xcnt_int, which signoff's probes reach from the schematic's name and ours do not.
+    """
+    netlists = pixel_netlists(netlist)
+    if len(netlists) == 1:
+        deck = deck.replace("xdut.xcnt.", "xdut.xcnt_")
+    return deck, netlists
+
+
+def holds_pixel(netlist):
+    """Whether a netlist defines the pixel, rather than the counter alone."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"netlist missing: {path}")
+    return re.search(r"^\.subckt\s+gated_counter_pixel\s", path.read_text(), re.M | re.I) is not None
+
+
 def timed_run(deck, corner, folder, netlists=(SCHEMATIC,)):
     """runner.run, returning the result and the user plus system seconds that ngspice took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -144,15 +194,20 @@ class ShortForm:
         return [table[index].step for index in sorted(table)]
 
 
-def short_form(corner, folder, deck=None):
+def short_form(corner, folder, deck=None, pixel=False):
     """Run the short-form bench at one corner and read it with its own post-processing.
+
+    By default the counter alone stands in the pixel's place; pixel=True runs the bench as
+    signoff does, on the pixel's schematic.
 
     The calibrated V_GAIN values stand on their own, so a complaint of counter_post.py about
     another setting's staircase is kept and raised only where the staircases are used.
     """
     post = counter_post()
-    deck = read_deck("counter.sp") if deck is None else deck
-    result, seconds = timed_run(deck, corner, folder)
+    if deck is None:
+        deck = read_deck("counter.sp") if pixel else counter_alone(read_deck("counter.sp"))
+    netlists = pixel_netlists(PIXEL_SCHEMATIC) if pixel else (SCHEMATIC,)
+    result, seconds = timed_run(deck, corner, folder, netlists=netlists)
     parsed, problem = None, ""
     try:
         parsed = post.parse(result.output)
@@ -539,7 +594,7 @@ def relative_error(value, reference):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time one short-form bench run on the schematic.")
+    parser = argparse.ArgumentParser(description="Time one short-form bench run on the pixel's schematic.")
     parser.add_argument("corner")
     args = parser.parse_args(argv)
     corners = runner.corners()
@@ -547,7 +602,7 @@ def main(argv=None):
         print(f"characterise: no corner {args.corner!r}", file=sys.stderr)
         return 1
     try:
-        result = short_form(corners[args.corner], BUILD / f"cost_{args.corner}")
+        result = short_form(corners[args.corner], BUILD / f"cost_{args.corner}", pixel=True)
     except (CharacteriseError, runner.RunError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from ravic import build, kits
-from ravic.sizing import runner
+from ravic.sizing import characterise, runner
 
 ROOT = runner.ROOT
 KIT = "sky130"
@@ -76,7 +76,7 @@ class StudyError(RuntimeError):
 
 
 def bench_deck(params):
-    text = DECK.read_text()
+    text = characterise.counter_alone(DECK.read_text())
     text = text.replace(f".include $ROOT/build/{KIT}/counter_params.sp", f".include {params}")
     return text.replace("$ROOT", str(ROOT))
 

@@ -95,13 +95,21 @@ def with_levels(deck, levels):
     return deck.replace(include, f".include {Path(levels).resolve()}")
 
 
+def bench_form(deck, netlist):
+    """A pixel bench and its netlists for a pixel's netlist, or its counter-alone form for a counter's."""
+    netlist = Path(netlist)
+    try:
+        if characterise.holds_pixel(netlist):
+            return characterise.pixel_bench(deck, netlist)
+        return characterise.counter_alone(deck), (netlist,)
+    except characterise.CharacteriseError as error:
+        raise SpreadError(str(error)) from None
+
+
 def calibrate(corner, folder, netlist, levels=LEVELS, settings=SETTINGS):
     """V_GAIN of each setting from the short form's calibration on one netlist."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SpreadError(f"netlist missing: {netlist}")
-    deck = with_levels(characterise.read_deck("counter.sp"), levels)
-    result, seconds = characterise.timed_run(deck, corner, folder, netlists=(netlist,))
+    deck, netlists = bench_form(with_levels(characterise.read_deck("counter.sp"), levels), netlist)
+    result, seconds = characterise.timed_run(deck, corner, folder, netlists=netlists)
     gains = {}
     for setting in settings:
         name = f"v_gain_{setting}"
@@ -134,8 +142,8 @@ def steps_of(result, settings=BENCH_SETTINGS):
 
 
 def run_bench(corner, folder, netlist, seed=None):
-    deck = characterise.read_deck("spread.sp")
-    return runner.run(deck, corner, folder, netlists=(netlist,), seed=seed)
+    deck, netlists = bench_form(characterise.read_deck("spread.sp"), netlist)
+    return runner.run(deck, corner, folder, netlists=netlists, seed=seed)
 
 
 # one-sigma mismatch from the kit
@@ -405,7 +413,10 @@ def study_deck(gains, shift=None, listed=(), v_tx=None, levels=LEVELS):
         deck = _replace_one(deck, r"^  reset$", "  reset\n" + "\n".join(after_reset))
     if v_tx is not None:
         deck = _replace_one(deck, r"^alterparam prime = 1$", f"alterparam prime = 1\nalterparam v_tx = {v_tx:.9g}")
-    return deck
+    try:
+        return characterise.counter_alone(deck)
+    except characterise.CharacteriseError as error:
+        raise SpreadError(str(error)) from None
 
 
 def read_echoes(output, kind, columns):
@@ -621,7 +632,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     made = commands.add_parser("params", help="calibrate at tt and write benches/spread_params.sp")
-    made.add_argument("--netlist", type=Path, default=characterise.SCHEMATIC)
+    made.add_argument("--netlist", type=Path, default=characterise.PIXEL_SCHEMATIC)
     made.add_argument("--out", type=Path, default=PARAMS)
     study = commands.add_parser("shares", help="each device's share of the step spread against a Monte Carlo")
     study.add_argument("--netlist", type=Path, default=characterise.SCHEMATIC)

@@ -1,0 +1,75 @@
+import pytest
+
+from ravic.sizing import characterise as ch, runner
+
+FOLDER = ch.BUILD / "pixel"
+COUNTS = 8
+
+
+def deck(q_on):
+    return "\n".join([
+        "* counter in the pixel, eight cycles",
+        ".include $ROOT/build/sky130/counter_params.sp",
+        ".include $ROOT/benches/pixel_cycle.sp",
+        ch.PIXEL_DUT,
+        ".ic v(xdut.xcnt.int)=1.7 v(xdut.xcnt.casn)=0.5 v(spad)=0",
+        ".options reltol=1e-6 vntol=1e-7 abstol=1e-13 noinit",
+        ".control",
+        "set num_threads=1",
+        f"alterparam q_on = {q_on}",
+        "reset",
+        f"tran 20p {COUNTS * 10 + 2}n 0 20p",
+        "meas tran int_first find v(xdut.xcnt.int) at=1.9n",
+        f"meas tran int_last find v(xdut.xcnt.int) at={COUNTS * 10 + 1.9}n",
+        "let int_drop_mv = (int_first - int_last)*1e3",
+        "print int_drop_mv",
+        ".endc",
+        ".end",
+    ]).replace("$ROOT", str(ch.ROOT)) + "\n"
+
+
+def drop_mv(form, q_on):
+    text = deck(q_on)
+    netlists = ch.pixel_netlists(ch.PIXEL_SCHEMATIC)
+    if form == "counter":
+        text, netlists = ch.counter_alone(text), (ch.SCHEMATIC,)
+    return runner.run(text, runner.corners()["tt"], FOLDER / f"{form}_{q_on}", netlists=netlists)["int_drop_mv"]
+
+
+# the counter bench's cheaper form against the pixel it stands for
+
+def test_photons_through_the_sampler_count_as_q_does():
+    pixel, counter = drop_mv("pixel", 1), drop_mv("counter", 1)
+    print(f"eight counts at the 10-step setting: pixel {pixel:.4f} mV, counter alone {counter:.4f} mV")
+    assert counter > 500
+    assert pixel == pytest.approx(counter, rel=1e-3)
+
+
+def test_no_photon_no_count():
+    pixel, counter = drop_mv("pixel", 0), drop_mv("counter", 0)
+    print(f"eight empty cycles: pixel {pixel * 1e3:.2f} uV, counter alone {counter * 1e3:.2f} uV")
+    assert abs(pixel) < 0.01
+    assert abs(pixel - counter) < 0.005
+
+
+def test_counter_alone_swaps_the_cell_and_the_probes():
+    alone = ch.counter_alone(deck(1))
+    assert ch.COUNTER_DUT in alone and ch.PIXEL_DUT not in alone
+    assert "counter_stimulus.sp" in alone and "pixel_cycle.sp" not in alone
+    assert "xcnt" not in alone and "v(spad)" not in alone
+
+
+@pytest.mark.parametrize("cut", [ch.PIXEL_DUT, "/benches/pixel_cycle.sp", " v(spad)=0"])
+def test_counter_alone_refuses_a_deck_without_the_pixel(cut):
+    with pytest.raises(ch.CharacteriseError, match="expected one"):
+        ch.counter_alone(deck(1).replace(cut, ""))
+
+
+def test_counter_alone_refuses_two_pixels():
+    with pytest.raises(ch.CharacteriseError, match="2 of"):
+        ch.counter_alone(deck(1).replace(ch.PIXEL_DUT, ch.PIXEL_DUT + "\n" + ch.PIXEL_DUT))
+
+
+def test_pixel_netlists_refuse_a_missing_file(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.pixel_netlists(tmp_path / "gated_counter_pixel.spice")
