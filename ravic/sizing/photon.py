@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ravic.sizing import characterise, runner
@@ -338,6 +339,193 @@ def within_limit(offsets):
     return abs(farthest(offsets)[1]) <= WINDOW_LIMIT
 
 
+# counted fraction against photon arrival
+
+SWEEP_SPAN = 150e-12
+SWEEP_STEP = 10e-12
+SWEEP_INT = 1.6
+SWEEP_SAMPLES = 20
+
+
+def sweep_offsets():
+    count = round(SWEEP_SPAN / SWEEP_STEP)
+    return [index * SWEEP_STEP for index in range(-count, count + 1)]
+
+
+def sweep_deck(netlist):
+    """Photons swept across each WIN edge, each counted in a cycle of its own at the 10-step setting.
+
+    WIN's edges come from a run without a photon, so a mismatch sample is judged
+    against its own window. The full step is a photon halfway through the window.
+    INT is read 1.9 ns into the photon's cycle and into the next, where SEL reads it.
+    """
+    start = circuit() + f".ic v(xdut.xcnt.int)={SWEEP_INT}\n"
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "let half = 0",
+        "let t_open = 0",
+        "let t_close = 0",
+        "let t_stop = 0",
+        "let tp = 0",
+        "let full = 0",
+        "let fraction = 0",
+        "let drop = 0",
+        "let offset_ps = 0",
+        "compose offsets values " + " ".join(_value(offset) for offset in sweep_offsets()),
+        "let k = 0",
+        "alterparam q_on = 0",
+        "reset",
+        "tran 1p 4n 0 1p",
+        "let half = v(vdd)[0]/2",
+        "meas tran m_open when v(xdut.win)=$&half rise=1 > sweep.txt",
+        "meas tran m_close when v(xdut.win)=$&half fall=1 > sweep.txt",
+        "let t_open = m_open",
+        "let t_close = m_close",
+        "let t_stop = t_cycle_read + 0.1e-9",
+        "destroy all",
+        "alterparam q_on = 1",
+        "let tp = (t_open + t_close)/2",
+        *_counted("tp"),
+        "let full = drop",
+        'echo "photon_sweep full 0 $&full"',
+    ]
+    for edge, centre in (("open", "t_open"), ("close", "t_close")):
+        lines += [
+            "let k = 0",
+            "while k < length(offsets)",
+            f"  let tp = {centre} + offsets[k]",
+            *["  " + line for line in _counted("tp")],
+            "  let fraction = drop/full",
+            "  let offset_ps = offsets[k]*1e12",
+            f'  echo "photon_sweep {edge} $&offset_ps $&fraction"',
+            "  let k = k + 1",
+            "end",
+        ]
+    lines += [".endc", ".end"]
+    deck = start.replace(".csparam cycle=", ".csparam t_cycle_read={t_cycle + 1.9n}\n.csparam cycle=", 1)
+    if "t_cycle_read" not in deck:
+        raise PhotonError("photon.sp has no .csparam cycle line to anchor the sweep's read time")
+    deck, _ = characterise.pixel_bench(deck + "\n".join(lines) + "\n", netlist)
+    return deck
+
+
+def _counted(time):
+    return [
+        f"alterparam t_photon = $&{time}",
+        "reset",
+        "tran 5p $&t_stop 0 5p",
+        "meas tran int_a find v(xdut.xcnt.int) at=1.9n > sweep.txt",
+        "meas tran int_b find v(xdut.xcnt.int) at=$&t_cycle_read > sweep.txt",
+        "let drop = int_a - int_b",
+        "destroy all",
+    ]
+
+
+def read_sweep(output):
+    """Counted fraction by edge and photon offset in ps from that WIN edge."""
+    found = {"open": {}, "close": {}}
+    full = None
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "photon_sweep":
+            continue
+        try:
+            if len(fields) != 4 or fields[1] not in ("full", "open", "close"):
+                raise ValueError
+            offset, value = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise PhotonError(f"garbled line {line!r}") from None
+        if fields[1] == "full":
+            full = value
+            continue
+        key = round(offset)
+        if key in found[fields[1]]:
+            raise PhotonError(f"the {fields[1]} edge at {key} ps printed twice")
+        found[fields[1]][key] = value
+    if full is None or not full > 0:
+        raise PhotonError(f"no usable full step (got {full})")
+    expected = {round(offset * 1e12) for offset in sweep_offsets()}
+    for edge, points in found.items():
+        if set(points) != expected:
+            missing = sorted(expected - set(points))
+            raise PhotonError(f"the {edge} edge lacks offsets {missing[:3]}")
+    return found
+
+
+def crossing(points, rising):
+    """Offset in ps where the counted fraction passes 0.5 from the out side to the in side.
+
+    Points are offset: fraction. rising is True at the opening edge, where photons
+    after it count. A sweep that never crosses, or crosses more than once, is refused.
+    """
+    offsets = sorted(points)
+    found = []
+    for left, right in zip(offsets, offsets[1:]):
+        a, b = points[left] - 0.5, points[right] - 0.5
+        if a == 0 or a * b < 0:
+            found.append(left if a == 0 else left + (right - left) * a / (a - b))
+    if len(found) != 1:
+        raise PhotonError(f"the counted fraction crosses 0.5 {len(found)} times, expected once")
+    first, last = points[offsets[0]], points[offsets[-1]]
+    if (last > first) != rising:
+        raise PhotonError("the counted fraction runs the wrong way across the edge")
+    return found[0]
+
+
+def write_sweep_table(path, runs):
+    """One row per run (corner or sample): the 0.5 crossing at each edge, then every point."""
+    offsets = [round(offset * 1e12) for offset in sweep_offsets()]
+    lines = ["# generated by python3 -m ravic.sizing.photon sweep",
+             "run,edge,crossing_ps," + ",".join(str(offset) for offset in offsets)]
+    for name, found in runs.items():
+        for edge in ("open", "close"):
+            points = found[edge]
+            lines.append(f"{name},{edge},{crossing(points, edge == 'open'):.1f},"
+                         + ",".join(f"{points[offset]:.4f}" for offset in offsets))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_sweep_plot(path, runs):
+    """An SVG of the counted fraction at both edges: corners in colour, samples in grey."""
+    width, height, margin = 360, 200, 40
+    colours = {"tt": "#1f77b4", "slow_hot": "#d62728", "fast_cold": "#2ca02c"}
+    span = SWEEP_SPAN * 1e12
+
+    def x(offset, panel):
+        left = margin + panel * (width + margin)
+        return left + (offset + span) / (2 * span) * width
+
+    def y(fraction):
+        return margin + (1.1 - fraction) / 1.2 * height
+
+    parts = [f'<!-- generated by python3 -m ravic.sizing.photon sweep -->',
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{2 * width + 3 * margin}" height="{height + 2 * margin + 20}" '
+             'font-family="sans-serif" font-size="11">']
+    for panel, edge in enumerate(("open", "close")):
+        left, right = x(-span, panel), x(span, panel)
+        parts.append(f'<rect x="{left}" y="{y(1.1)}" width="{width}" height="{height}" fill="none" stroke="black"/>')
+        parts.append(f'<line x1="{x(0, panel)}" y1="{y(1.1)}" x2="{x(0, panel)}" y2="{y(-0.1)}" stroke="black" stroke-dasharray="3,3"/>')
+        for limit in (-60, 60):
+            parts.append(f'<line x1="{x(limit, panel)}" y1="{y(1.1)}" x2="{x(limit, panel)}" y2="{y(-0.1)}" stroke="#999" stroke-dasharray="1,3"/>')
+        for tick in (-150, -100, -50, 0, 50, 100, 150):
+            parts.append(f'<text x="{x(tick, panel)}" y="{y(-0.1) + 14}" text-anchor="middle">{tick}</text>')
+        for level in (0, 0.5, 1):
+            parts.append(f'<text x="{left - 6}" y="{y(level) + 4}" text-anchor="end">{level:g}</text>')
+        title = "photon against WIN's opening edge (ps)" if edge == "open" else "photon against WIN's closing edge (ps)"
+        parts.append(f'<text x="{(left + right) / 2}" y="{y(-0.1) + 30}" text-anchor="middle">{title}</text>')
+        ordered = sorted(runs, key=lambda name: name in colours)
+        for name in ordered:
+            points = runs[name][edge]
+            path_points = " ".join(f"{x(offset, panel):.1f},{y(points[offset]):.1f}" for offset in sorted(points))
+            colour = colours.get(name, "#bbbbbb")
+            parts.append(f'<polyline points="{path_points}" fill="none" stroke="{colour}" stroke-width="{1.5 if name in colours else 0.8}"/>')
+    legend = ", ".join(f"{name}" for name in colours)
+    parts.append(f'<text x="{margin}" y="{margin - 14}">counted fraction; {legend} in colour, mismatch samples at tt in grey; dotted: 60 ps</text>')
+    parts.append("</svg>")
+    Path(path).write_text("\n".join(parts) + "\n")
+
+
 # commands
 
 def params(args):
@@ -379,6 +567,30 @@ def window(args):
     return status
 
 
+def sweep(args):
+    """Every corner and the mismatch samples at tt, in parallel, then the table and the plot."""
+    corners = runner.corners()
+    jobs = [(name, corners[name], None) for name in corners]
+    jobs += [(f"tt_seed{seed}", corners["tt"], seed) for seed in range(1, args.samples + 1)]
+    deck = sweep_deck(args.netlist)
+
+    def work(job):
+        name, corner, seed = job
+        result = runner.run(deck, corner, BUILD / "sweep" / name,
+                            netlists=characterise.pixel_netlists(args.netlist), seed=seed)
+        return name, read_sweep(result.output)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = dict(pool.map(work, jobs))
+    write_sweep_table(args.table, runs)
+    write_sweep_plot(args.plot, runs)
+    for name, found in runs.items():
+        print(f"{name}: 0.5 crossing {crossing(found['open'], True):+.1f} ps at the opening edge, "
+              f"{crossing(found['close'], False):+.1f} ps at the closing edge")
+    print(f"wrote {relative(args.table)} and {relative(args.plot)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -390,9 +602,16 @@ def main(argv=None):
     study.add_argument("--netlist", type=Path, default=default_netlist())
     study.add_argument("--corner", help="these corners, with commas between them (default: every corner)")
     study.add_argument("--seed", type=int, default=None, help="a mismatch sample")
+    swept = commands.add_parser("sweep", help="counted fraction against photon arrival at each WIN edge, "
+                                "at every corner and over the mismatch samples")
+    swept.add_argument("--netlist", type=Path, default=default_netlist())
+    swept.add_argument("--samples", type=int, default=SWEEP_SAMPLES)
+    swept.add_argument("--jobs", type=int, default=3)
+    swept.add_argument("--table", type=Path, default=ROOT / "doc" / "pixel_sweep_sky130.csv")
+    swept.add_argument("--plot", type=Path, default=ROOT / "doc" / "pixel_sweep_sky130.svg")
     args = parser.parse_args(argv)
     try:
-        return {"params": params, "window": window}[args.command](args)
+        return {"params": params, "window": window, "sweep": sweep}[args.command](args)
     except (PhotonError, characterise.CharacteriseError, runner.RunError) as error:
         print(f"photon: {error}", file=sys.stderr)
         return 1
