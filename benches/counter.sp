@@ -53,9 +53,10 @@ let cal_step = vector(4)
 let cal_casn = vector(4)
 let cal_ok = vector(4)*0
 
-let px = vector(48)*0
-let py = vector(48)*0
-let pc = vector(48)*0
+* calibration trials: two brackets and at most twelve a target
+let px = vector(50)*0
+let py = vector(50)*0
+let pc = vector(50)*0
 let npoints = 0
 
 let vg = 0
