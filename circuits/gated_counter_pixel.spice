@@ -18,20 +18,20 @@ XMWPD WIN CD VSS VSS {nfet} w={w_win_pd} l={l_gate}
 * WIN delayed to meet the set pulse, so the decision falls on WIN's 50 % point
 XMW1N WB WIN VSS VSS {nfet} w={wn_gate} l={l_match}
 XMW1P WB WIN VDD VDD {pfet} w={wp_gate} l={l_match}
-XMW2N WD WB VSS VSS {nfet} w={wn_gate} l={l_match}
-XMW2P WD WB VDD VDD {pfet} w={wp_gate} l={l_match}
+XMW2N WD WB VSS VSS {nfet} w={wn_match} l={l_gate}
+XMW2P WD WB VDD VDD {pfet} w={wp_match} l={l_gate}
 
 * set pulse P = SPAD and not SPAD three inverters later
-XMS1N SB SPAD VSS VSS {nfet} w={wn_gate} l={l_gate}
-XMS1P SB SPAD VDD VDD {pfet} w={wp_gate} l={l_gate}
-XMD1N D1 SB VSS VSS {nfet} w={wn_gate} l={l_delay}
+XMS1N SB SPAD VSS VSS {nfet} w={wn_spad} l={l_gate}
+XMS1P SB SPAD VDD VDD {pfet} w={wp_spad} l={l_gate}
+XMD1N D1 SB VSS VSS {nfet} w={wn_delay} l={l_delay}
 XMD1P D1 SB VDD VDD {pfet} w={wp_delay} l={l_delay}
-XMD2N D2 D1 VSS VSS {nfet} w={wn_gate} l={l_delay}
+XMD2N D2 D1 VSS VSS {nfet} w={wn_delay} l={l_delay}
 XMD2P D2 D1 VDD VDD {pfet} w={wp_delay} l={l_delay}
-XMD3N D3 D2 VSS VSS {nfet} w={wn_gate} l={l_delay}
+XMD3N D3 D2 VSS VSS {nfet} w={wn_delay} l={l_delay}
 XMD3P D3 D2 VDD VDD {pfet} w={wp_delay} l={l_delay}
-XMPN1 P SB VSS VSS {nfet} w={wn_gate} l={l_gate}
-XMPN2 P D3 VSS VSS {nfet} w={wn_gate} l={l_gate}
+XMPN1 P SB VSS VSS {nfet} w={wn_pulse} l={l_gate}
+XMPN2 P D3 VSS VSS {nfet} w={wn_pulse} l={l_gate}
 XMPP1 PM SB VDD VDD {pfet} w={wp_pulse} l={l_gate}
 XMPP2 P D3 PM VDD {pfet} w={wp_pulse} l={l_gate}
 
@@ -40,8 +40,8 @@ XMSTP QB P SM VSS {nfet} w={w_set} l={l_gate}
 XMSTW SM WD VSS VSS {nfet} w={w_set} l={l_gate}
 XMQN1 Q QB VSS VSS {nfet} w={wn_gate} l={l_gate}
 XMQN2 Q RST_INC VSS VSS {nfet} w={wn_gate} l={l_gate}
-XMQP1 QM QB VDD VDD {pfet} w={wp_pulse} l={l_gate}
-XMQP2 Q RST_INC QM VDD {pfet} w={wp_pulse} l={l_gate}
+XMQP1 QM QB VDD VDD {pfet} w={wp_latch} l={l_gate}
+XMQP2 Q RST_INC QM VDD {pfet} w={wp_latch} l={l_gate}
 XMKN QB Q VSS VSS {nfet} w={wn_gate} l={l_keep}
 XMKP QB Q VDD VDD {pfet} w={wn_gate} l={l_keep}
 

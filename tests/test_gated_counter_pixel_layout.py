@@ -178,6 +178,33 @@ def test_window_and_sampler_nets_stay_in_the_gate_logic(pixel, net):
     assert all(pixel.ring_p_bottom < row < pixel.ring_n_top for _, _, row in nodes)
 
 
+GATE_LOGIC = ("SEG_OPEN", "SEG_CLOSE", "SPAD", "OB", "OD", "CB", "CD", "WIN", "WB", "WD", "SB", "D1", "D2", "D3", "P", "PM",
+              "SM", "QB", "QM", "Q")
+
+
+def own_wiring(pixel, net):
+    """The nodes of a net's wiring that the pixel draws, leaving out the counter's own routes."""
+    counter = charge_counter.Counter(sky130, COUNTER_SIZES)
+    nodes = pixel.routes.get(net, (set(), []))[0] | pixel.fixed.get(net, (set(), []))[0]
+    return nodes - counter.routes.get(net, (set(), []))[0]
+
+
+def test_gate_logic_keeps_off_the_quiet_nets(pixel):
+    owner = dict(pixel.reserved)
+    for net, (nodes, _) in list(pixel.routes.items()) + list(pixel.fixed.items()):
+        owner.update(dict.fromkeys(nodes, net))
+    crossings = []
+    for net in GATE_LOGIC:
+        for layer, column, row in own_wiring(pixel, net):
+            for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                assert owner.get((layer, column + step_column, row + step_row)) not in gated_counter_pixel.QUIET, net
+            if owner.get((1 - layer, column, row)) in gated_counter_pixel.QUIET:
+                crossings.append(net)
+
+    # Q reaches the counter's own Q only along the row between its rings, across INC's drop
+    assert crossings == ["Q"]
+
+
 def test_counter_keeps_its_own_wiring(pixel):
     counter = charge_counter.Counter(sky130, COUNTER_SIZES)
     for net, (nodes, edges) in counter.routes.items():
@@ -203,7 +230,7 @@ def test_counter_is_placed_as_its_generator_places_it(pixel):
 
 
 def test_other_sizes_are_followed():
-    sizes = dict(SIZES) | {"l_keep": 1.5, "wp_pulse": 1.5, "w_set": 1.0, "l_match": 0.5, "wn_in": 0.6}
+    sizes = dict(SIZES) | {"l_keep": 1.5, "wp_latch": 1.5, "w_set": 1.0, "l_match": 0.5, "wn_in": 0.6}
     pixel = gated_counter_pixel.Pixel(sky130, COUNTER_SIZES, sizes)
     assert gate(pixel, "XMKN").width() == 1500
     assert (gate(pixel, "XMQP1").width(), gate(pixel, "XMQP1").height()) == (150, 1500)

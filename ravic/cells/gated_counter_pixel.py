@@ -22,43 +22,49 @@ FIRST_CHAIN = 3  # first source column of every gate-logic row, two right of the
 # the counter up are the outer PMOS, the inner PMOS, the channel, the inner NMOS and the outer NMOS.
 # The first chain of every row belongs to the window generator, the CLOSE path left and the OPEN path
 # right in each pair: the input pair in the outer rows, and the second inverters, the transmission
-# gate and the pull-down in the inner rows, which face each other across the channel.
+# gate and the pull-down in the inner rows, which face each other across the channel. The sampler
+# sits in the inner rows to their right, each inverter's PMOS under its NMOS: the matched delay and
+# the set stack, then the latch with Q at its right end above the way down to the counter, then
+# the pulse chain. Only D3's PMOS is in the outer row, under its NMOS, to keep the row short.
 N_INNER = [
     ([("XMCBN", "wn_gate", "l_gate", "CB"), ("XMOBN", "wn_gate", "l_gate", "OB"), ("XMWTN", "wn_win", "l_gate", "CB"),
       ("XMWPD", "w_win_pd", "l_gate", "CD"), ("XMW1N", "wn_gate", "l_match", "WIN")],
      ["CD", "VSS", "OD", "WIN", "VSS", "WB"], None),
-    ([("XMQN2", "wn_gate", "l_gate", "RST_INC"), ("XMQN1", "wn_gate", "l_gate", "QB"), ("XMKN", "wn_gate", "l_keep", "Q"),
-      ("XMSTP", "w_set", "l_gate", "P"), ("XMSTW", "w_set", "l_gate", "WD"), ("XMW2N", "wn_gate", "l_match", "WB")],
-     ["VSS", "Q", "VSS", "QB", "SM", "VSS", "WD"], None),
+    ([("XMW2N", "wn_match", "l_gate", "WB"), ("XMSTW", "w_set", "l_gate", "WD"), ("XMSTP", "w_set", "l_gate", "P"),
+      ("XMKN", "wn_gate", "l_keep", "Q"), ("XMQN1", "wn_gate", "l_gate", "QB"), ("XMQN2", "wn_gate", "l_gate", "RST_INC"),
+      ("XMD3N", "wn_delay", "l_delay", "D2")],
+     ["WD", "VSS", "SM", "QB", "VSS", "Q", "VSS", "D3"], None),
+    ([("XMPN2", "wn_pulse", "l_gate", "D3"), ("XMPN1", "wn_pulse", "l_gate", "SB"), ("XMS1N", "wn_spad", "l_gate", "SPAD")],
+     ["VSS", "P", "VSS", "SB"], None),
+    ([("XMD1N", "wn_delay", "l_delay", "SB"), ("XMD2N", "wn_delay", "l_delay", "D1")], ["D1", "VSS", "D2"], None),
 ]
 P_INNER = [
     ([("XMCBP", "wp_gate", "l_gate", "CB"), ("XMOBP", "wp_gate", "l_gate", "OB"), ("XMWTP", "wp_win", "l_gate", "CD")],
      ["CD", "VDD", "OD", "WIN"], None),
     ([("XMW1P", "wp_gate", "l_match", "WIN")], ["VDD", "WB"], ("XMW1N", "drains", "WB")),
-    ([("XMQP2", "wp_pulse", "l_gate", "RST_INC"), ("XMQP1", "wp_pulse", "l_gate", "QB"), ("XMKP", "wn_gate", "l_keep", "Q")],
-     ["Q", "QM", "VDD", "QB"], ("XMKN", "drains", "QB")),
-    ([("XMPP2", "wp_pulse", "l_gate", "D3"), ("XMPP1", "wp_pulse", "l_gate", "SB")], ["P", "PM", "VDD"], None),
+    ([("XMW2P", "wp_match", "l_gate", "WB")], ["WD", "VDD"], ("XMW2N", "sources", "WD")),
+    ([("XMKP", "wn_gate", "l_keep", "Q"), ("XMQP1", "wp_latch", "l_gate", "QB"), ("XMQP2", "wp_latch", "l_gate", "RST_INC")],
+     ["QB", "VDD", "QM", "Q"], ("XMKN", "sources", "QB")),
+    ([("XMPP2", "wp_pulse", "l_gate", "D3"), ("XMPP1", "wp_pulse", "l_gate", "SB"), ("XMS1P", "wp_spad", "l_gate", "SPAD")],
+     ["P", "PM", "VDD", "SB"], ("XMS1N", "drains", "SB")),
+    ([("XMD1P", "wp_delay", "l_delay", "SB"), ("XMD2P", "wp_delay", "l_delay", "D1")], ["D1", "VDD", "D2"],
+     ("XMD1N", "sources", "D1")),
 ]
 N_OUTER = [
     ([("XMCAN", "wn_in", "l_gate", "SEG_CLOSE"), ("XMOAN", "wn_in", "l_gate", "SEG_OPEN")], ["CB", "VSS", "OB"], None),
-    ([("XMS1N", "wn_gate", "l_gate", "SPAD"), ("XMD1N", "wn_gate", "l_delay", "SB")], ["SB", "VSS", "D1"], ("XMQN2", "sources", "SB")),
-    ([("XMD2N", "wn_gate", "l_delay", "D1"), ("XMPN1", "wn_gate", "l_gate", "SB"), ("XMPN2", "wn_gate", "l_gate", "D3"),
-      ("XMD3N", "wn_gate", "l_delay", "D2")],
-     ["D2", "VSS", "P", "VSS", "D3"], ("XMSTP", "gate", "P")),
 ]
 P_OUTER = [
     ([("XMCAP", "wp_in", "l_gate", "SEG_CLOSE"), ("XMOAP", "wp_in", "l_gate", "SEG_OPEN")], ["CB", "VDD", "OB"], None),
-    ([("XMS1P", "wp_gate", "l_gate", "SPAD"), ("XMD1P", "wp_delay", "l_delay", "SB")], ["SB", "VDD", "D1"],
-     ("XMS1N", "sources", "SB")),
-    ([("XMD2P", "wp_delay", "l_delay", "D1"), ("XMD3P", "wp_delay", "l_delay", "D2")], ["D2", "VDD", "D3"],
-     ("XMD2N", "sources", "D2")),
-    ([("XMW2P", "wp_gate", "l_match", "WB")], ["VDD", "WD"], ("XMW2N", "drains", "WD")),
+    ([("XMD3P", "wp_delay", "l_delay", "D2")], ["VDD", "D3"], ("XMD3N", "drains", "D3")),
 ]
 
 # where each net is labelled, by (device, terminal); the segment lines, SPAD and the supplies have their own places
 LABELS = {
     net: place for net, place in charge_counter.LABELS.items() if net != "Q"
-} | {"WIN": ("XMWTN", "drains"), "Q": ("XMQN2", "drains")}
+} | {"WIN": ("XMWTN", "drains"), "Q": ("XMQN1", "drains")}
+
+# The counter's held and floating nodes; the pixel's own routes keep off their tracks and cross them seldom.
+QUIET = ("INC", "INT", "CASN")
 
 # counter ports brought out on met2 to the cell's edge where the counter's own wiring leaves a way
 EDGE_PINS = {"TX": "bottom", "CAS": "bottom", "RST_INT": "bottom", "RST_INC": "bottom", "SEL": "bottom", "COL": "bottom",
@@ -80,7 +86,7 @@ class Pixel(Counter):
     """
 
     name = NAME
-    early = ("WIN", "P", "QB", "SM", "OD", "CD")
+    early = ("Q", "WB", "WD", "P", "SB", "QB", "SM", "WIN", "OD", "CD", "D1", "D2", "D3")
 
     def __init__(self, kit, counter_sizes, sizes):
         self._start(kit, {charge_counter.NAME: counter_sizes, NAME: sizes})
@@ -255,7 +261,8 @@ class Pixel(Counter):
         return nodes
 
     def _route(self):
-        super()._route()
+        router = _QuietRouter(self.columns, self.rows, self.reserved, self.halo, quiet=QUIET, early=self.early)
+        self.routes = router.route(self.pins)
         self._edge_pins()
 
     def _edge_pins(self):
@@ -264,7 +271,7 @@ class Pixel(Counter):
         owner = dict(self.reserved)
         for net, (nodes, _) in self.routes.items():
             owner.update(dict.fromkeys(nodes, net))
-        router = charge_counter._Router(self.columns, self.rows, self.reserved, self.halo, quiet=("INC", "INT"))
+        router = _QuietRouter(self.columns, self.rows, self.reserved, self.halo, quiet=QUIET)
         sides = {"bottom": {(MET2, column, 0) for column in range(self.columns)},
                  "right": {(MET2, self.columns - 1, row) for row in range(self.row_vdd)}}
         half = charge_counter.WIRE // 2
@@ -300,3 +307,20 @@ class Pixel(Counter):
             self.top.label("met4", net, self.track // 2, self.y(row))
         layer, column, row = self.spad
         self.top.label(charge_counter.METALS[layer], "SPAD", self.x(column), self.y(row))
+
+
+class _QuietRouter(charge_counter._Router):
+    """The counter's router, with a wire beside a quiet net dearer and a crossing over or under one
+    charged too. The counter's own routes are drawn already, so only the pixel's nets pay."""
+
+    BESIDE_QUIET = 40
+    ACROSS_QUIET = 8
+
+    def _beside(self, net, node, owner):
+        cost = super()._beside(net, node, owner)
+        if net in self.SUPPLIES or net in self.quiet:
+            return cost
+        layer, column, row = node
+        if owner.get((1 - layer, column, row)) in self.quiet:
+            cost += self.ACROSS_QUIET
+        return cost
