@@ -16,7 +16,7 @@ The plan went through one design review before any design work. Its reviewers ha
      - At slow_hot an empty cycle lifted INT by 1.6 mV at INT = 0.63 V, because TX reached M_TX's gate in every pixel while INC sat at VDD.
      - high
      - TX and CAS reach M_TX's and the cascode's gates only through transmission gates closed by QX (Q or RST_INT), which hold both gates at VSS otherwise, so an empty cycle leaves the whole transfer path off. C_INC : C_INT is 2 : 5. The INT reset PMOS and the SEL gate are drawn long to cut their leakage into INT.
-     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest and after a burst of counts. tests/test_counter_history.py: a dark frame of 1000 empty cycles at slow_hot and fast_cold (a listed miss, C9). The photon outside rows at the 1000-step setting are not built yet (photon bench).
+     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest and after a burst of counts. tests/test_counter_history.py: a dark frame of 1000 empty cycles at slow_hot and fast_cold (a listed miss, C9). The photon bench's outside rows at the 10-step and 1000-step settings with INT 0.95 of the swing down, at every corner on the extracted pixel (`signoff run`).
    * - O2
      - An in-pixel source follower cut off in the lowest 0.17 V of the swing at slow_hot.
      - medium
@@ -35,8 +35,8 @@ The plan went through one design review before any design work. Its reviewers ha
    * - O5
      - With the CLOSE path shorted, WIN had no crossing, so photons timed from WIN had no time and the run was voided.
      - medium
-     - Photons are timed from SEG_OPEN and SEG_CLOSE at the pixel's ports plus the window generator's characterised delay.
-     - Not built yet: gate logic and photon bench.
+     - Photons are timed from SEG_OPEN and SEG_CLOSE at the pixel's ports plus the window generator's characterised delay, written by `python3 -m ravic.sizing.photon params` into benches/photon_params.sp. The full step comes from a cycle with Q and QB preset and no photon.
+     - tests/test_photon.py checks the committed delays against a fresh measurement of the extracted pixel within 1 ps. The close_shorted_to_open [[fault]] of signoff/ravic_sky130.toml fails photon_open_inside with a figure near 0, and tests/test_photon_bench.py runs the bench with WIN held low and sees 0.
    * - L1
      - eq3 in its absolute form failed a correct counter, because the transfer ends about 0.2 V above V_TX less the model threshold.
      - high
@@ -45,8 +45,8 @@ The plan went through one design review before any design work. Its reviewers ha
    * - L2
      - A fault planted as a short between SEG_OPEN and SEG_CLOSE let the two drivers fight, so WIN could stay open and the fault pass.
      - high
-     - The fault rewires the CLOSE path's input to SEG_OPEN and leaves SEG_CLOSE as a load.
-     - Not built yet: window generator and the close_shorted_to_open fault.
+     - The fault rewires the CLOSE path's input to SEG_OPEN and leaves SEG_CLOSE as a load. tests/faults/close_shorted_to_open.patch changes the schematic and the layout generator alike, so LVS still matches and only the photon bench can see it. WIN and Q are labelled in the pixel's top cell.
+     - The close_shorted_to_open [[fault]] in `signoff run`.
    * - L3
      - Trim inputs float or hold random states from power-up until the codes are loaded.
      - high
@@ -80,8 +80,8 @@ The plan went through one design review before any design work. Its reviewers ha
    * - B5
      - A master-slave sampler needs 107 to 268 ps of set-up at the slow corner, more than the photon rows allow.
      - medium
-     - A pulse-set latch or sense-amplifier sampler with a matched delay centred on WIN.
-     - Not built yet: photon sampler and the arrival sweep.
+     - A pulse-set latch: the SPAD's edge makes a pulse of three inverter delays, which sets the latch through a stack with WIN delayed by two inverters. The matched delay (l_match) centres the decision on WIN's 50 % points (doc/pixel_sky130.md).
+     - `python3 -m ravic.sizing.photon window` (bisection of the pass-fail edges) at every corner and over 20 mismatch seeds at slow_hot, and `python3 -m ravic.sizing.photon sweep` (counted fraction in 10 ps steps over 150 ps either side of each WIN edge at every corner and over 20 samples at tt), both on the extracted pixel, in doc/pixel_sky130.md. Four of the twenty seeds at slow_hot lie beyond 60 ps (P2).
 
 Findings from the counter's own characterisation
 -------------------------------------------------
@@ -148,6 +148,51 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
      - Not yet. Filling INC through M_TX cancels its threshold; the second attempt of C6 did so with 7.6 % at 1000 steps (20 samples, schematic) and needs a two-level TX line and a bias line.
      - Spread bench, rows step_spread_stretch and step_1000_stretch (stretch); `python3 -m ravic.sizing.spread shares`.
 
+Findings from the pixel's characterisation
+------------------------------------------
+
+The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The sampler sized on the schematic failed after extraction. Wiring of 2 to 11 fF on minimum gates slowed WIN's matched delay to 456 ps at slow_hot, the set pulse no longer flipped the latch (QB fell only to 0.94 V), and no photon counted at slow_hot. At tt and fast_cold photons 87 ps and 66 ps before WIN opened were counted.
+     - high
+     - The sampler's chains sit beside the latch, each PMOS under its NMOS, the pulse chain and set stack are wider and the matched delay is 0.48 um long. On the extracted pixel the pass-fail edges lie within 25 ps of WIN's at every corner.
+     - `python3 -m ravic.sizing.photon window` at each corner; the photon rows in `signoff run`.
+   * - P2
+     - Under mismatch at slow_hot the latch is marginal. Over 20 seeds four pass-fail edges lie beyond 60 ps (-78.8 ps and -63.0 ps at the closing edge, +61.8 ps at the opening edge) and one seed never sets Q within 150 ps of the opening edge.
+     - high
+     - None yet. A stronger set stack with a weaker keeper moved tt's closing edge to +45 ps. Candidates are a sense-amplifier sampler, whose decision depends on one matched pair, and wider devices in the pulse and stack.
+     - `python3 -m ravic.sizing.photon window --corner slow_hot --seed N` for N = 1 to 20 (doc/pixel_sky130.md). The photon rows' 20 samples run at tt only.
+   * - P3
+     - A photon late in the window is sampled late at slow_hot: for one 100 ps before WIN closes, Q crosses VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down has 1.6 ns instead of 1.9 ns.
+     - medium
+     - None yet. The count still ends at V_GAIN (close_inside 0.992 at slow_hot). A later CNT or a faster window generator and sampler would restore the margin.
+     - Photon bench, photon_close_inside at slow_hot.
+   * - P4
+     - The counter's own Q wire runs beside CASN for about 12 rows (0.55 fF), so Q's edges kick the held CASN by about 150 mV. QX_B (0.18 fF) and GCAS (0.33 fF) couple into INT. In the pixel, Q enters the counter only across INC's drop (0.045 fF).
+     - medium
+     - The pixel's router treats CASN as a quiet net, like INC and INT, and charges for crossing one; no gate-logic net runs beside CASN, INC or INT (tests/test_gated_counter_pixel_layout.py). The counter cell's own routing is unchanged, so its couplings stay. Every counted cycle sees the same kicks, so they are part of the step.
+     - tests/test_gated_counter_pixel_layout.py; the counter rows in `signoff run` on the extracted pixel.
+   * - P5
+     - The window generator's delays grow about two times after extraction (d_open 225 ps, d_close 247 ps at tt), and the CLOSE path carries more wire than the OPEN path, so WIN is 22 ps (tt) to 38 ps (slow_hot) wider at the pixel than between the ports.
+     - low
+     - None. The photon rows are timed from the characterised delays of each corner, and the row bench will measure WIN's width at the pixel (gate_fwhm).
+     - benches/photon_params.sp and tests/test_photon.py.
+   * - P6
+     - The counter bench runs the whole pixel, and 35 more transistors that switch every cycle cost about four times the counter alone's time per run: 12 core-minutes per corner on the extracted pixel against 3.
+     - high
+     - None yet. The studies and most tests run the counter alone (`counter_alone` in ravic/sizing/characterise.py), which tests/test_counter_pixel.py compares with the pixel.
+     - Costs in doc/pixel_sky130.md and B3.
+
 Second review: the plan after the counter was built
 ---------------------------------------------------
 
@@ -166,7 +211,7 @@ The plan was reviewed a second time after the first counter was signed off (S1 t
      - If CLOSE_IN fell before OPEN_IN, WIN opened a second time in the return, and a photon there set Q outside the gate. Falling edges reach far segments late, since line delay and a low threshold add up.
      - high
      - OPEN_IN falls at least 1 ns before CLOSE_IN, and both segment lines are low at every pixel before the next RST_INC ends.
-     - Not built yet: row photon_return of signoff/ravic_sky130.toml, a photon between the falling edges at the last pixel (open in signoff/pending).
+     - Row photon_return of signoff/ravic_sky130.toml, a photon between the falling edges, on the pixel with the segment driver's stand-in. The row bench with the real last pixel of the row is not built yet.
    * - S2
      - With all 330 pixels counting, V_GAIN sinks about 24 fC a pixel within CNT; a line like the trunk, driven from one end, is still far above V_GAIN at the far end, and far pixels count a fraction of a step.
      - high
@@ -206,4 +251,4 @@ The plan was reviewed a second time after the first counter was signed off (S1 t
      - The return-order check could not fail, because a Q set during the transfer finds INC at its precharge and moves no charge.
      - low
      - The photon in the return has a cycle of its own and is judged on the probed WIN and Q.
-     - Not built yet: row photon_return (open), run once with the falling edges swapped, which must fail.
+     - Row photon_return, judged on the probed WIN and Q. tests/test_photon_bench.py runs the bench with the falling edges swapped and sees return_q = 1.

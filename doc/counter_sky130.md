@@ -31,11 +31,11 @@ The bias levels are V_TX = 0.915 V and V_CAS = 1.07 V (sizing/sky130.toml, [coun
 
 ### One cycle
 
-| Phase | Signal (50 % points, benches/counter_stimulus.sp) | Time in the 10 ns cycle |
+| Phase | Signal (50 % points, benches/counter_cycle.sp) | Time in the 10 ns cycle |
 |---|---|---|
 | Arm | RST_INC high, INC to VDD | 0.1 to 2.05 ns |
 | Read | SEL reads INT here, in the cycle after the frame's last transfer | 1.9 ns |
-| Gate | Q rises where a photon was sampled | 2.45 ns |
+| Gate | Q rises where a photon was sampled (2.45 ns where the bench drives Q, later through the pixel's sampler, doc/pixel_sky130.md) | 2.45 ns |
 | Count | CNT high | 2.95 to 4.8 ns |
 | Transfer | TX at V_TX | 4.9 to 9.9 ns |
 | Cascode on | CAS at V_CAS, falling 0.35 ns before TX | 5.05 to 9.55 ns |
@@ -124,7 +124,7 @@ CASN no longer carries charge between counts: a count after a long idle is worth
 
 ## Characterisation
 
-Every run uses the cycle of benches/counter_stimulus.sp and the V_GAIN values that the short form calibrates at the same corner, on the schematic, through ravic/sizing/runner.py with one ngspice thread. ravic/sizing/characterise.py reads INT at the read moment (1.9 ns into the cycle after a count) and takes the end of a transfer 9.45 ns into its cycle. The transfer and empty-cycle decks start CASN from VSS and count through the priming cycles while SEL holds INT at the wanted level from the column, so that a run starts where a frame would have left CASN. The figures below are from `python3 -m pytest -q -n 3 -rxX tests/test_counter_long.py tests/test_counter_eq3_hand.py tests/test_counter_headroom.py` (77 passed, 4 listed misses) and tests/test_counter_empty.py and tests/test_counter_history.py, all at the final bias.
+Since the counter bench drives the whole pixel, the characterisation runs its counter-alone form, in which the counter takes the pixel's place and the bench drives Q (`counter_alone` in ravic/sizing/characterise.py); tests/test_counter_pixel.py checks that eight counts in both forms agree within 0.1 %. Every run uses the cycle of benches/counter_stimulus.sp and the V_GAIN values that the short form calibrates at the same corner, on the schematic, through ravic/sizing/runner.py with one ngspice thread. ravic/sizing/characterise.py reads INT at the read moment (1.9 ns into the cycle after a count) and takes the end of a transfer 9.45 ns into its cycle. The transfer and empty-cycle decks start CASN from VSS and count through the priming cycles while SEL holds INT at the wanted level from the column, so that a run starts where a frame would have left CASN. The figures below are from `python3 -m pytest -q -n 3 -rxX tests/test_counter_long.py tests/test_counter_eq3_hand.py tests/test_counter_headroom.py` (77 passed, 4 listed misses) and tests/test_counter_empty.py and tests/test_counter_history.py, all at the final bias.
 
 **Short form.** benches/counter.sp calibrates V_GAIN for 10, 30, 100 and 1000 steps, measures the step at eleven levels of INT at five settings, and counts a frame from RST_INT at the 10-, 100- and 1000-step settings. Each fine setting's middle level first counts 20 to 60 times from a low CASN (C8), and its calibration trials count 20 times. counter_post.py joins the frame's counts to the settled levels where two counts in a row agree within 10 uV and takes the INL over that staircase. A level's extrapolated settling may be 5 % of its step, at least 50 uV. The steps at the highest V_GAIN are counted one resolution (10 uV) larger, so steps_fine is a lower bound where that step comes near the resolution (fast_cold). If the staircases can't be used, the post prints eq3 alone from the calibration, so a wrong C_INT still shows, and every other row fails as not measured.
 
