@@ -8,8 +8,10 @@
 
 .param t_edge={250p/0.8} open_rise=2.2n close_rise=2.5n open_fall=6n close_fall=7n
 
-* a photon 0.26 ns after SEG_OPEN's 50 % point, inside the window at every corner
-.param t_photon=2.46n
+* A photon 0.4 ns after SEG_OPEN's 50 % point. On the extracted pixel WIN opens
+* 2.36 to 2.52 ns and closes 2.67 to 2.85 ns into the cycle, so the photon is 74 ps
+* or more inside the window at every corner.
+.param t_photon=2.6n
 
 Vopen SEG_OPEN VSS pulse(0 {vdd} {open_rise - t_edge/2} {t_edge} {t_edge} {open_fall - open_rise - t_edge} {t_cycle})
 Vclose SEG_CLOSE VSS pulse(0 {vdd} {close_rise - t_edge/2} {t_edge} {t_edge} {close_fall - close_rise - t_edge} {t_cycle})

@@ -73,3 +73,8 @@ def test_counter_alone_refuses_two_pixels():
 def test_pixel_netlists_refuse_a_missing_file(tmp_path):
     with pytest.raises(ch.CharacteriseError, match="missing"):
         ch.pixel_netlists(tmp_path / "gated_counter_pixel.spice")
+
+
+def test_extract_of_an_unknown_cell_fails():
+    with pytest.raises(ch.CharacteriseError, match="nocell"):
+        ch.extract("nocell")

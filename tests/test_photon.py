@@ -1,11 +1,10 @@
 import math
 import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from ravic.sizing import photon, runner
+from ravic.sizing import characterise, photon, runner
 
 CASES = photon.ROOT / "tests" / "cases" / "photon"
 FOLDER = photon.BUILD / "tests"
@@ -175,9 +174,7 @@ def test_committed_params_match_a_fresh_measurement(corners):
     netlist, committed = photon.read_params()
     if netlist.resolve() == photon.EXTRACTED.resolve():
         # make test builds the layout but runs no signoff, so the extraction is made here
-        done = subprocess.run(["signoff", "extract", "signoff/ravic_sky130.toml", "gated_counter_pixel"],
-                              cwd=photon.ROOT, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        characterise.extract("gated_counter_pixel")
     if not netlist.is_file():
         pytest.fail(f"{netlist}, from which benches/photon_params.sp was made, is missing")
     for name, corner in corners.items():

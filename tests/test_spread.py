@@ -1,7 +1,6 @@
 import math
 import os
 import shutil
-import subprocess
 
 import pytest
 
@@ -315,12 +314,10 @@ def test_capacitance_alter_of_an_array_moves_one_sigma(tmp_path):
 
 def test_committed_params_give_their_steps():
     netlist, _ = spread.read_params()
-    extracted = characterise.ROOT / "build" / "extracted" / "charge_counter.spice"
+    extracted = characterise.PIXEL_EXTRACTED
     if netlist.resolve() == extracted.resolve():
         # make test builds the layout but runs no signoff, so the extraction is made here
-        done = subprocess.run(["signoff", "extract", "signoff/ravic_sky130.toml", "charge_counter"],
-                              cwd=characterise.ROOT, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        characterise.extract("gated_counter_pixel")
     if not netlist.is_file():
         pytest.fail(f"{netlist}, from which benches/spread_params.sp was made, is missing")
     swing = characterise.bench_params()["swing"]

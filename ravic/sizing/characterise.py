@@ -1,12 +1,14 @@
 """Counter characterisation: staircase, local step, INL fit and the deck plumbing they need."""
 
 import argparse
+import fcntl
 import functools
 import importlib.util
 import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -134,6 +136,21 @@ def pixel_bench(deck, netlist=None):
     if len(netlists) == 1:
         deck = deck.replace("xdut.xcnt.", "xdut.xcnt_")
     return deck, netlists
+
+
+def extract(cell, config="signoff/ravic_sky130.toml"):
+    """signoff's extracted netlist of one cell, made under a lock, since test workers may ask at once."""
+    lock = ROOT / "build" / f".extract_{cell}.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharacteriseError(f"signoff extract {cell} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"signoff extract {cell} left no {netlist}")
+    return netlist
 
 
 def holds_pixel(netlist):

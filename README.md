@@ -2,7 +2,7 @@
 
 RAVIC is the pixel electronics of a time-gated SPAD imager row: a gated analog counter pixel, the segment and row drivers that carry the gate edges along a 15 mm row, and a trim SRAM. One Python generator, the package `ravic`, draws every cell from a kit description and a sizing file, on SKY130 and later on SG13G2. The design is described in doc/ and in the project's architecture notes, and doc/design_review.rst keeps the review table.
 
-The first block is the charge-transfer counter (`charge_counter`) on SKY130.
+The blocks built so far are on SKY130: the charge-transfer counter (`charge_counter`, doc/counter_sky130.md) and the gated counter pixel around it (`gated_counter_pixel`, doc/pixel_sky130.md), which adds the window generator and the photon sampler. Both are signed off as cells; the benches run the whole pixel.
 
 ## Two commands
 
@@ -31,5 +31,18 @@ The first block is the charge-transfer counter (`charge_counter`) on SKY130.
 | signoff | configurations, locked limits and the pending list |
 | doc | datasheets, studies and the design review table |
 | tests | pytest, with tests/cases, tests/fixtures and tests/faults |
+
+## Studies
+
+| Command | What it writes or prints |
+|---|---|
+| `python3 -m ravic.sizing.photon params` | benches/photon_params.sp, the window generator's delays at each corner, from the extracted pixel |
+| `python3 -m ravic.sizing.photon window [--corner C] [--seed N]` | the sampler's pass-fail edges against WIN's, by bisection |
+| `python3 -m ravic.sizing.photon sweep` | doc/pixel_sweep_sky130.csv and .svg, the counted fraction across each WIN edge at every corner and over 20 samples |
+| `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` | benches/spread_params.sp, the spread bench's V_GAIN |
+| `python3 -m ravic.sizing.spread shares` | each counter device's share of the step's spread |
+| `python3 -m ravic.sizing.counter --extracted --dry-run` | the counter's bias grid |
+
+The generated parameter files must be made again whenever the pixel's layout or bias changes; tests/test_photon.py and tests/test_spread.py fail until they are.
 
 The locked files in signoff/ are copies of the project's limits and are never edited. signoff/pending lists every row of the specification that is not met or not built yet, with its reason, and CI prints it.

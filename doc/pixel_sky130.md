@@ -1,0 +1,123 @@
+# Gated counter pixel on SKY130
+
+The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a gate window. It builds the window itself from two rising edges, SEG_OPEN and SEG_CLOSE, which the segment driver brings along the segment line, so the window's width survives a slow line. A photon whose SPAD edge comes while the window is open sets the sampler's output Q, and the charge counter (doc/counter_sky130.md) then moves one step of charge from INT. The schematic is circuits/gated_counter_pixel.spice with the sizes of the [gated_counter_pixel] table of sizing/sky130.toml; the counter is its subcircuit Xcnt. The layout is drawn by ravic/cells/gated_counter_pixel.py as one flat cell.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| SEG_OPEN, SEG_CLOSE | in | the two edges from the segment line, on met4 strips across the cell |
+| SPAD | in | SPAD output, rising on a photon and held until the SPAD is reset |
+| RST_INC | in | precharges INC and resets the sampler, every cycle |
+| CNT | in | count pulse |
+| TX | in | transfer pulse at V_TX |
+| RST_INT | in | resets INT to VDD at the start of a frame; the frame's first 16 cycles count with it high |
+| V_GAIN | bias | level a counted photon pulls INC to |
+| CAS | in | cascode pulse at V_CAS (replaces the DC bias V_CAS of the plan) |
+| SEL | in | row select, joins INT to COL |
+| COL | inout | column line |
+| VDD, VSS | supply | core supply, 1.8 V |
+
+WIN and Q are labelled in the top cell so that the benches can probe them, and so are the counter's INC, INT and CASN.
+
+## Gate logic
+
+### Window generator
+
+Each edge passes two inverters, SEG_OPEN to OB and OD, SEG_CLOSE to CB and CD. WIN = OPEN and not CLOSE is made in one more stage on each path: a transmission gate passes OD to WIN while CLOSE is low (gates CB and CD), and an NMOS pulls WIN down as soon as CD rises. So both paths are three stages deep, the first two of the same inverters, and the width of WIN equals the width between the two edges at the pixel's ports less the difference of two matched paths. The two input inverters are the only load the pixel puts on the segment lines, so they stay at 0.42 um and 0.84 um.
+
+Because WIN is OPEN and not CLOSE, the order of the return matters. If SEG_CLOSE fell first, WIN would open again until SEG_OPEN fell. The benches let SEG_OPEN fall at 6 ns and SEG_CLOSE at 7 ns, and the photon bench checks a photon between the two.
+
+### Photon sampler
+
+A flip-flop of the kit needs more set-up at slow_hot than the photon rows allow, so the sampler is a pulse-set latch. The SPAD's rising edge makes a short pulse P = SPAD and not SPAD three inverters later (SB, D1 to D3 and a NOR). P and WD, the window delayed by two inverters, drive a stack of two NMOS that pulls QB low, and Q = NOR(QB, RST_INC) with a weak inverter of Q keeping QB. A photon counts if P overlaps WD by enough to flip the latch. A photon before the window leaves its pulse behind it, so the SPAD output that is still high when the window opens does nothing. Q holds until RST_INC.
+
+The delay WIN to WD is the matched delay. It is set so that the sampler's decision falls on WIN's 50 % points: a longer WIN to WD delay moves both pass-fail edges later, a wider pulse moves the opening edge earlier, and a stronger set stack widens the pass window at both ends.
+
+## Layout
+
+The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter sits at the bottom exactly as it is drawn alone, MIM array and wiring included. The gate logic lies in two guarded bands above it, its PMOS in an n+ ring on VDD that shares the counter's top rail and its NMOS in a p+ ring on VSS whose top side is the cell's top rail. The sampler's chains sit in the inner rows next to the latch, each PMOS under its NMOS, and the outer rows hold the OPEN and CLOSE input pairs, one chain each, with the CLOSE path's wiring the mirror of the OPEN path's about their shared supply column. The two segment lines cross the cell on met4 strips 1 um wide above the gate logic, where there is no MIM and no other met4 of the pixel.
+
+The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, so they are part of the step, and the counter rows are measured on the extracted pixel.
+
+| Net | Wiring (extracted, fF) |
+|---|---|
+| SEG_OPEN, SEG_CLOSE (strip included) | 6.2 each |
+| Q | 9.2 |
+| SB, D1, D2, D3 | 3.3, 2.1, 3.7, 2.4 |
+| P, QB | 3.1, 2.8 |
+| WIN, WB, WD | 2.2, 1.8, 1.6 |
+
+Each segment line sees 1.5 fF of gate at 0 V and 1.2 fF at 1.8 V from the input inverters (2.8 fF near mid-supply, with the Miller effect), and about 8 fF with the pixel's wiring and strip, against the plan's estimate of 2 fF a pixel. The two strips couple by 1.9 fF.
+
+## Benches
+
+### SPAD model
+
+benches/spad.sp is the stated behavioural SPAD of the benches. It is never part of a signed-off cell.
+
+| Element | Value |
+|---|---|
+| Capacitance on the output node | 20 fF |
+| Photon switch to VDD, closed for 0.5 ns from the photon's time | 1 kOhm on, 1 GOhm off |
+| Reset switch to VSS, closed 0.3 ns to 1.3 ns into every cycle (RST_INC is high) | 1 kOhm on, 1 GOhm off |
+
+The output rises with a 20 ps time constant and crosses VDD/2 about 14 ps after the photon's time, which is the time the benches give.
+
+### Segment driver stand-in
+
+Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel_cycle.sp and benches/photon.sp): linear edges of 250 ps from 10 % to 90 %, which is the slowest edge the segment driver will be allowed to deliver at its last pixel, with the window 300 ps between the two 50 % points (2.2 ns and 2.5 ns into the cycle).
+
+### Photon bench
+
+benches/photon.sp times every photon from the 50 % crossings of SEG_OPEN and SEG_CLOSE at the ports plus the window generator's own delay at that corner (d_open to WIN's rising edge, d_close to its falling edge). Those delays are written by `python3 -m ravic.sizing.photon params` from the extracted pixel into benches/photon_params.sp, and tests/test_photon.py checks them against a fresh measurement within 1 ps. A photon 100 ps after WIN opens and 100 ps before it closes must count one full step, and one 100 ps before it opens and 100 ps after it closes none. The full step comes from a cycle in which Q is preset by an initial condition and no photon arrives, so the figure does not depend on WIN. The bench runs at the 10-step and 1000-step settings with INT near the bottom of its swing. A cycle of its own has a photon halfway between the falling edges of SEG_OPEN and SEG_CLOSE and prints return_q = 1 if WIN or Q rose before the next RST_INC.
+
+The counter bench (benches/counter.sp) and the spread bench run the whole pixel, with a photon 0.4 ns after SEG_OPEN's 50 % point in every counted cycle, at least 74 ps inside WIN at every corner. An earlier photon time, 0.26 ns, lay before WIN's opening edge at slow_hot once the window generator's delays had doubled after extraction, and the counter bench counted nothing there.
+
+## Photon figures
+
+From `signoff run signoff/ravic_sky130.toml` at commit e2af809, on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down.
+
+| Run | open_inside | close_inside | open_outside | close_outside | return_q |
+|---|---|---|---|---|---|
+| tt | 1.0002 / 1.0066 | 1.0002 / 1.0066 | 1.1e-6 / -1.4e-4 | 1.1e-6 / -1.4e-4 | 0 |
+| slow_hot | 1.0004 / 1.0061 | 1.0003 / 0.9913 | 4.7e-6 / -8.0e-5 | 4.7e-6 / -8.0e-5 | 0 |
+| fast_cold | 1.0001 / 1.0053 | 1.0001 / 1.0054 | 1.9e-6 / -1.0e-4 | 1.9e-6 / -1.0e-4 | 0 |
+| 20 samples at tt, range | 1.0001 to 1.0003 / 1.0030 to 1.0128 | the same | 1e-6 / -2.1e-4 to -7.2e-5 | the same | 0 |
+
+Every row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). The 1000-step counts lie up to 1.3 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
+
+## Sampler window
+
+The sampler's pass-fail edges were found two ways on the extracted pixel. `python3 -m ravic.sizing.photon window` bisects the photon time at which Q stops or starts being set, to 1 ps, against the WIN edges of the same run, so that a mismatch sample is judged against its own window. `python3 -m ravic.sizing.photon sweep` counts a photon in a cycle of its own every 10 ps over 150 ps either side of each WIN edge, at the 10-step setting, and gives the counted fraction of a full step. tests/test_photon_sweep.py checks that the two agree within one step of the sweep on the schematic at tt.
+
+| Run | Opening edge | Closing edge |
+|---|---|---|
+| bisection, tt | +0.9 ps | +22.0 ps |
+| bisection, slow_hot | +19.0 ps | -9.1 ps |
+| bisection, fast_cold | -20.8 ps | +2.6 ps |
+| sweep, tt / slow_hot / fast_cold | +5 / +18 / -25 ps | +25 / -12 / +5 ps |
+| sweep, 20 samples at tt | -15 to +15 ps | +5 to +45 ps |
+| bisection, 20 seeds at slow_hot | 18 within 60 ps, one at +61.8 ps, one never set | 17 within 60 ps, -63.0 and -78.8 ps, one never set |
+
+A positive figure means photons are counted from that many ps after WIN's opening edge, or up to that many ps after its closing edge. The sweep's fraction steps from 0 to 1 within one 10 ps step at every corner and sample, so its crossing is good to 5 ps. Over the nineteen seeds at slow_hot that set Q (`python3 -m ravic.sizing.photon window --corner slow_hot --seed N`, N = 1 to 20), the opening edge lies at +28.7 ps with a sigma of 16.1 ps and the closing edge at -14.8 ps with a sigma of 33.6 ps. The budget of 60 ps with three sigma included is met at every corner and over the samples at tt, but not at slow_hot: seed 10 sets no Q for any photon, because the latch needs more overlap of the set pulse and WD than the slow devices give (design review P2). The plot below has the counted fraction at each corner in colour and the 20 samples at tt in grey (doc/pixel_sweep_sky130.csv has the points).
+
+![Counted fraction against photon arrival](pixel_sweep_sky130.svg)
+
+A photon late in the window is sampled late at slow_hot. For one 100 ps before WIN closes, Q crosses VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down has 1.6 ns of the 1.9 ns pulse (design review P3).
+
+## Planted fault
+
+tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. On the schematic the faulted bench gives -3.9e-7 at the 10-step setting and -5.1e-6 at the 1000-step setting, and tests/test_photon_bench.py runs the bench with WIN tied low and sees the same.
+
+## Cost
+
+Core-seconds of one run on one core, user plus system time, with other jobs on the other cores.
+
+| Bench | Runs per `signoff run` | Core-seconds per run | Command |
+|---|---|---|---|
+| photon, extracted pixel | 3 corners and 20 samples, and 3 in the close_shorted_to_open fault | 24 | `signoff sim signoff/ravic_sky130.toml photon --corner tt --samples 0 -j 1` |
+| counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 752 at tt | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
+| photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
+
+The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well.
