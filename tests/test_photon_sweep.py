@@ -93,3 +93,15 @@ def test_sweep_crossing_agrees_with_the_bisection(monkeypatch):
         found = photon.crossing(swept[edge], rising)
         print(f"{edge}: sweep {found:+.1f} ps, bisection {bisected[edge] * 1e12:+.1f} ps")
         assert found == pytest.approx(bisected[edge] * 1e12, abs=photon.SWEEP_STEP * 1e12)
+
+
+# a mismatch sample at slow_hot whose latch never sets (design review P2)
+
+@pytest.mark.xfail(strict=True, raises=photon.PhotonError, reason="design review P2: at slow_hot with mismatch seed 10 the set pulse and WD "
+                   "never overlap enough to flip the latch, so no photon within 150 ps of WIN's opening edge sets Q")
+def test_sampler_sets_at_slow_hot_seed_10():
+    netlist = characterise.extract("gated_counter_pixel")
+    result = runner.run(photon.window_deck(), runner.corners()["slow_hot"], FOLDER / "slow_hot_seed10",
+                        netlists=photon.netlists(netlist), seed=10)
+    offsets = photon.read_window(result.output)
+    assert photon.within_limit(offsets)
