@@ -1,19 +1,10 @@
-import klayout.db as db
 import pytest
 
 from ravic.kits import sky130
 from ravic.layout import LayoutError
 from ravic.layout.transistor import transistor
 
-
-def region(cell, name):
-    layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*sky130.LAYERS[name]))).merged()
-
-
-def covers(cell, name, point):
-    spot = db.Box(round(point.x * 1000) - 1, round(point.y * 1000) - 1, round(point.x * 1000) + 1, round(point.y * 1000) + 1)
-    return (db.Region(spot) - region(cell, name)).is_empty()
+from layout_probe import covers, region
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
