@@ -88,6 +88,21 @@ The figures come from one `signoff run signoff/ravic_sky130.toml` on the extract
 
 A negative startup_lost means that the frame's first counts took a little more than the settled staircase, because 16 priming cycles leave CASN a few millivolts under its level. The cascode's fine headroom is the one row of this counter that stays open (C3 of doc/design_review.rst), with INC's wiring (C4). The stretch row gain_fine_stretch (10 000 steps) is missed at every corner. The c_int_halved fault fails eq3 in the same run. The cell is 14.88 um x 11.92 um (177.4 um2), with 66.7 fF of extracted wiring capacitance in all.
 
+### In the pixel
+
+The counter bench now drives the whole pixel (doc/pixel_sky130.md), so signoff judges the counter rows on the extracted pixel, where photons set Q through the SPAD model and the sampler and the pixel's own wiring is included. The tt figures are from the short form that `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` runs, and those at slow_hot and fast_cold from `signoff sim signoff/ravic_sky130.toml counter --corner slow_hot,fast_cold`.
+
+| Figure | tt | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| inl_1000 (steps) | 0.416 | 1.354 | 0.571 | 2 |
+| steps_coarse | 8.79 | 9.90 | 8.20 | at most 10 |
+| steps_fine | 3162 | 1414 | 6103 | at least 1000 |
+| eq3_error_pct | +7.35 | -2.92 | +13.43 | -20 to +20 |
+| headroom_mtx / headroom_cas, 10-step (U_T) | 5.41 / 19.10 | 4.42 / 9.21 | 6.57 / 33.76 | 4 at slow_hot |
+| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.30 / 12.73 | 4.16 / 2.81 | 6.61 / 26.64 | 4 at slow_hot |
+
+The coarse end at slow_hot is 1 % under its 10 steps, as on the counter alone.
+
 The bias point comes from `python3 -m ravic.sizing.counter --extracted --dry-run`, which runs the short form at slow_hot on a grid of V_TX and V_CAS and ranks the points by their smallest margin to headroom_mtx, headroom_cas, inl and gain_coarse. It ranked V_TX = 0.92 V, V_CAS = 1.08 V first (smallest margin +2.9 %, with the INL at 1.94 steps) and V_TX = 0.915 V, V_CAS = 1.07 V fourth (+1.2 %, the coarse end at 9.88 steps, the INL at 1.77 steps). We took the fourth. Both coarse figures come out the same in every run of the same layout, while the INL moved between 1.94 and 1.98 steps at the first point with the bench's calibration path, so the wider INL margin is the safer one. The margins are thin either way: at slow_hot the coarse end is 1.2 % under its 10 steps and M_TX's fine headroom 3.8 % over its 4 U_T.
 
 ## Spread of the step

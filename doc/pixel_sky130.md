@@ -118,6 +118,7 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 |---|---|---|---|
 | photon, extracted pixel | 3 corners and 20 samples, and 3 in the close_shorted_to_open fault | 24 | `signoff sim signoff/ravic_sky130.toml photon --corner tt --samples 0 -j 1` |
 | counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 752 at tt | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
+| spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
 
 The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well.
