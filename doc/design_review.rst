@@ -71,7 +71,7 @@ The plan went through one design review before any design work. Its reviewers ha
      - The bench runs implied by corners, calibration and mismatch came to 92 to 164 core-minutes.
      - high
      - Transients end when measured. Each bench's cost is measured on one core.
-     - doc/counter_sky130.md and doc/pixel_sky130.md give the benches' costs. Since the counter and spread benches run the whole pixel (P6), one run of the counter bench takes about 750 core-seconds at tt on the extracted pixel (150 to 210 for the counter alone), one spread sample 56 (9 to 12), and one photon run 24. Counted from these figures, a whole `signoff run` of signoff/ravic_sky130.toml needs about 125 core-minutes before the tests, over the 100 core-minute budget for both kits and the SRAMs; this is open. The row, pattern and load benches are not built yet, and a timed two-core `signoff run` is still open.
+     - doc/counter_sky130.md and doc/pixel_sky130.md give the benches' costs. Since the counter and spread benches run the whole pixel (P6), one run of the counter bench takes about 750 core-seconds at tt on the extracted pixel (150 to 210 for the counter alone), one spread sample 56 (9 to 12), and one photon run 24. `.ci/run` on a clean clone at commit 80d476d took 10574 core-seconds (176 core-minutes, 45 minutes on the wall on this 8-core machine, pytest 14 of them) for SKY130's counter and pixel alone, far over the 100 core-minute budget for both kits and the SRAMs; this is open. The row, pattern and load benches are not built yet, and a timed two-core `signoff run` is still open.
    * - B4
      - Line delay and threshold compensation move apart by up to 1.8 times between corners, leaving 90 to 140 ps of skew at slow_hot.
      - medium

@@ -121,4 +121,4 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
 
-The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well.
+The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well. `.ci/run` on a clean clone at commit 80d476d took 10574 core-seconds, 45 minutes on the wall, against 4276 core-seconds before the pixel.
