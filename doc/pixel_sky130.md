@@ -108,7 +108,7 @@ A photon late in the window is sampled late at slow_hot. For one 100 ps before W
 
 ## Planted fault
 
-tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. On the schematic the faulted bench gives -3.9e-7 at the 10-step setting and -5.1e-6 at the 1000-step setting, and tests/test_photon_bench.py runs the bench with WIN tied low and sees the same.
+tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. In `.ci/run` at commit 80d476d the faulted, extracted pixel gave open_inside between 1.0e-6 and 2.1e-6 at the 10-step setting and between -3.2e-5 and -2.2e-5 at the 1000-step setting over the three corners, so the fault is caught. tests/test_photon_bench.py runs the bench on the schematic with WIN tied low and sees figures within 0.1 of 0 as well.
 
 ## Cost
 
