@@ -41,6 +41,15 @@ class CharacteriseError(ValueError):
     pass
 
 
+def relative(path):
+    """A path relative to the project's root where it lies inside it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def thermal_voltage(celsius):
     return counter_post().thermal_voltage(celsius)
 

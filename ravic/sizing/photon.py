@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ravic.sizing import characterise, runner
+from ravic.sizing.characterise import relative
 
 ROOT = runner.ROOT
 PARAMS = ROOT / "benches" / "photon_params.sp"
@@ -33,14 +34,6 @@ COLUMNS = ("photon_vdd", "photon_temp", "photon_d_open_ps", "photon_d_close_ps")
 
 class PhotonError(ValueError):
     pass
-
-
-def relative(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def default_netlist():

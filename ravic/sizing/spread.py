@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ravic.sizing import characterise, runner
+from ravic.sizing.characterise import relative
 
 ROOT = runner.ROOT
 BUILD = ROOT / "build" / "spread"
@@ -40,14 +41,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class SpreadError(ValueError):
     pass
-
-
-def relative(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 # spread_params.sp
