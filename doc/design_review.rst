@@ -178,7 +178,7 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - None yet. The count still ends at V_GAIN (close_inside 0.992 at slow_hot). A later CNT or a faster window generator and sampler would restore the margin.
      - Photon bench, photon_close_inside at slow_hot.
    * - P4
-     - The counter's own Q wire runs beside CASN for about 12 rows (0.55 fF), so Q's edges kick the held CASN by about 150 mV. QX_B (0.18 fF) and GCAS (0.33 fF) couple into INT. In the pixel, Q enters the counter only across INC's drop (0.045 fF).
+     - The counter's own Q wire runs beside CASN for about 12 rows (0.55 fF, from `signoff extract` of both cells at commit ac4aa04), so Q's edges kick the held CASN by about 150 mV (photon bench on the extracted pixel). QX_B (0.18 fF) and GCAS (0.33 fF) couple into INT. In the pixel, Q enters the counter only across INC's drop (0.045 fF).
      - medium
      - The pixel's router treats CASN as a quiet net, like INC and INT, and charges for crossing one; no gate-logic net runs beside CASN, INC or INT (tests/test_gated_counter_pixel_layout.py). The counter cell's own routing is unchanged, so its couplings stay. Every counted cycle sees the same kicks, so they are part of the step.
      - tests/test_gated_counter_pixel_layout.py; the counter rows in `signoff run` on the extracted pixel.

@@ -40,6 +40,8 @@ The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter si
 
 The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, so they are part of the step, and the counter rows are measured on the extracted pixel.
 
+The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` at commit ac4aa04 (the final layout), and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the same netlist with its wiring capacitors taken out, at tt.
+
 | Net | Wiring (extracted, fF) |
 |---|---|
 | SEG_OPEN, SEG_CLOSE (strip included) | 6.2 each |
