@@ -3,9 +3,9 @@ KITS := sky130
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install build schematics signoff test clean
+.PHONY: all install build schematics check-guard signoff test clean
 
-all: install build signoff
+all: install build check-guard signoff
 
 install:
 	@$(PYTHON) -c "import klayout.db, gdstk, numpy, scipy, optuna, pytest, xdist" 2>/dev/null || $(PYTHON) -m pip install -q -e .
@@ -15,6 +15,9 @@ build: install
 
 schematics: install
 	@for kit in $(KITS); do $(PYTHON) -m ravic.build $$kit --schematic-only || exit 1; done
+
+check-guard: build
+	$(PYTHON) -m ravic.checks.guard $(KITS)
 
 signoff: build
 	@status=0; for config in $(RUN_CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -16,6 +16,8 @@ NAME = "charge_counter"
 PORTS = ("RST_INC", "Q", "CNT", "TX", "RST_INT", "V_GAIN", "CAS", "SEL", "COL", "VDD", "VSS")
 PROBED = ("INC", "INT", "CASN")
 CAPACITORS = {"C": ("INC", "c_inc"), "T": ("INT", "c_int")}
+# a transistor on any of these is analog and must lie in a guard ring (ravic.checks.guard)
+ANALOG_NETS = ("INC", "INT", "CASN", "COL", "V_GAIN")
 
 # Chains of devices in series on one diffusion: [(device, width key, length key, gate net)],
 # then the nets along the diffusion from left to right.

@@ -13,6 +13,7 @@ NAME = "gated_counter_pixel"
 TABLES = (charge_counter.NAME, NAME)
 PORTS = ("SEG_OPEN", "SEG_CLOSE", "SPAD", "RST_INC", "CNT", "TX", "RST_INT", "V_GAIN", "CAS", "SEL", "COL", "VDD", "VSS")
 PROBED = ("WIN", "Q", "INC", "INT", "CASN")
+ANALOG_NETS = charge_counter.ANALOG_NETS
 SEGMENTS = ("SEG_CLOSE", "SEG_OPEN")  # strips from the bottom up
 STRIP = 1000  # segment line width in nm
 FIRST_CHAIN = 3  # first source column of every gate-logic row, two right of the rings' left side

@@ -149,6 +149,19 @@ RULES = {
 # routing pitch of the cell generators, a multiple of GRID
 TRACK = 0.48
 
+# For the own layout checks: the device layers by role, and the conductors from the first
+# contact up, each with the cut that joins it to the one below. A via3 over capm lands on
+# the MIM's top plate, not on met3 under it.
+DEVICE_LAYERS = {"active": "diff", "tap": "tap", "poly": "poly", "well": "nwell", "n_implant": "nsdm",
+                 "p_implant": "psdm"}
+CONDUCTORS = (("licon", "li"), ("mcon", "met1"), ("via", "met2"), ("via2", "met3"), ("via3", "met4"),
+              ("via4", "met5"))
+TOP_PLATE = ("capm", "via3", "met4")
+
+# The project's own guard ring rule, not a kit rule: a ring runs within this many um of an
+# analog device's diffusion on two opposite sides, a tenth of LU.2's reach to any tap.
+GUARD_REACH = 1.5
+
 # MIM capacitor and upper-metal rules in um, keyed by SkyWater periphery rule
 # name. capm.6 is a length-to-width ratio.
 MIM_RULES = {

@@ -9,7 +9,7 @@ The blocks built so far are on SKY130: the charge-transfer counter (`charge_coun
     make        # installs what is missing, builds every layout and netlist into build/, runs signoff on every configuration
     make test   # runs the tests (pytest, one worker per core with pytest-xdist)
 
-`make build` builds without signoff, and `make schematics` writes only the schematic netlists.
+`make build` builds without signoff, and `make schematics` writes only the schematic netlists. `make check-guard` runs the project's own guard ring check on every built layout of every kit: each analog transistor of a cell (one with a terminal on a net its cell module lists in ANALOG_NETS) must lie in a closed p+ ring on VSS (NMOS) or a closed n+ ring on VDD in its own n-well (PMOS), with the ring within the kit's GUARD_REACH of its diffusion on two opposite sides. `make` runs it before signoff.
 
 ## Tools the project needs
 
@@ -25,6 +25,7 @@ The blocks built so far are on SKY130: the charge-transfer counter (`charge_coun
 | ravic/layout | primitives: transistor with fingers, via stack, guard ring, routed strap, MIM unit and array, inverter with a PMOS-to-NMOS strength knob, matched pair |
 | ravic/cells | the cells, drawn from the primitives and the sizing file |
 | ravic/sizing | the batch ngspice runner and the sizing studies |
+| ravic/checks | the project's own layout checks (the guard ring rule) |
 | circuits | hand-written SPICE subcircuits, sizes filled in from sizing/ |
 | sizing | sizing files, one per kit |
 | benches | ngspice decks and their post-processing scripts |
