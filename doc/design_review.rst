@@ -151,7 +151,7 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
 Findings from the pixel's characterisation
 ------------------------------------------
 
-The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs.
+The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, and P7 from the guard ring fault.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,12 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - high
      - None yet. The studies and most tests run the counter alone (`counter_alone` in ravic/sizing/characterise.py), which tests/test_counter_pixel.py compares with the pixel.
      - Costs in doc/pixel_sky130.md and B3.
+
+   * - P7
+     - A guard ring left out of the counter's generator is seen by no check of signoff: with tests/faults/guard_ring_deleted.patch applied, DRC and LVS of both cells pass, because the logic rows' taps still tie the substrate.
+     - medium
+     - The own guard ring check, `make check-guard` (ravic/checks/guard.py), run by `make`, by `.ci/run` and by the guard_ring_deleted [[fault]]. Its rule is in doc/pixel_sky130.md.
+     - tests/test_guard_check.py (cases in tests/cases/guard/cases.toml); the guard_ring_deleted [[fault]] of signoff/ravic_sky130.toml.
 
 Second review: the plan after the counter was built
 ---------------------------------------------------

@@ -52,6 +52,12 @@ The wiring figures below are the capacitors of each net in build/extracted/gated
 
 Each segment line sees 1.5 fF of gate at 0 V and 1.2 fF at 1.8 V from the input inverters (2.8 fF near mid-supply, with the Miller effect), and about 8 fF with the pixel's wiring and strip, against the plan's estimate of 2 fF a pixel. The two strips couple by 1.9 fF.
 
+### Guard rings
+
+Every analog transistor of the counter sits in a closed tap ring: the five analog NMOS (XMSLN, XMCAS, XMTX, XMPDQ, XMPDC) in a p+ ring on VSS, and the four analog PMOS (XMSLP, XMRST, XMCC, XMPRE) in an n+ ring on VDD inside the same n-well. The project's own check, `make check-guard` (ravic/checks/guard.py), holds every built layout of every kit to that rule. It flattens the cell, extracts its transistors and nets with klayout.db from the kit's layers and labels, and calls a transistor analog when a source, drain or gate lies on one of the nets its cell module lists (INC, INT, CASN, COL and V_GAIN). Each analog transistor must lie in a hole of a closed tap ring of its body's type, the ring must be on VSS (p+) or VDD (n+, inside the PMOS's own well), and the ring must run within GUARD_REACH of the transistor's diffusion on two opposite sides. GUARD_REACH is our own rule, 1.5 um on SKY130, a tenth of LU.2's reach to any tap. Every transistor of the schematic that touches one of those nets must be found in the layout, matched by kind, length and the nets the layout names, and a finding names it.
+
+`make check-guard` at commit 80c5d21 found all 18 analog transistors of the two cells guarded. The nearest rings lie 0.30 um to 0.78 um below and 1.09 um above each transistor's diffusion, so the worst of the two vertical sides is 1.09 um against 1.5 um. tests/faults/guard_ring_deleted.patch leaves the p+ ring out of the counter's generator. With it, DRC and LVS still pass (`signoff run --only drc,lvs` on a patched copy), since the substrate is tied by the logic rows' taps, and only the guard check fails, naming XMSLN, XMCAS, XMTX, XMPDQ and XMPDC in both cells. The fault is a [[fault]] of signoff/ravic_sky130.toml. tests/test_guard_check.py draws its cases from tests/cases/guard/cases.toml with the project's transistor and ring primitives: a clean ring, a ring at GUARD_REACH and one grid step beyond it, a gap one grid step wide, a ring on the wrong net, a missing ring, a ring of the wrong type, an n+ ring outside the PMOS's well, and two nested rings in both orders. The gaps it reports equal the drawn spaces to the nanometre.
+
 ## Benches
 
 ### SPAD model
