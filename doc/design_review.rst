@@ -21,7 +21,7 @@ The plan went through one design review before any design work. Its reviewers ha
      - An in-pixel source follower cut off in the lowest 0.17 V of the swing at slow_hot.
      - medium
      - No follower. SEL joins INT to COL through a transmission gate, drawn in charge_counter.
-     - Not built yet: the readout bench with a column charge amplifier stand-in.
+     - benches/readout.sp with the column charge amplifier stand-in, INT at 11 levels over the full swing at slow_hot, tt and fast_cold on the extracted pixel (`python3 -m ravic.sizing.readout`, doc/readout_sky130.csv and doc/pixel_sky130.md). tests/test_readout.py reads both ends of the swing at slow_hot and compares the slope with C_INT by hand.
    * - O3
      - The SRAM shows one word at a time, so most static trim inputs had no driver.
      - medium

@@ -43,6 +43,7 @@ The blocks built so far are on SKY130: the charge-transfer counter (`charge_coun
 | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` | benches/spread_params.sp, the spread bench's V_GAIN |
 | `python3 -m ravic.sizing.spread shares` | each counter device's share of the step's spread |
 | `python3 -m ravic.sizing.counter --extracted --dry-run` | the counter's bias grid |
+| `python3 -m ravic.sizing.readout [--corner C,...] [--levels N]` | doc/readout_sky130.csv and .svg, INT read by charge through SEL over the full swing |
 
 The generated parameter files must be made again whenever the pixel's layout or bias changes; tests/test_photon.py and tests/test_spread.py fail until they are.
 

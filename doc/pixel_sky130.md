@@ -114,6 +114,49 @@ A positive figure means photons are counted from that many ps after WIN's openin
 
 A photon late in the window is sampled late at slow_hot. For one 100 ps before WIN closes, Q crosses VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down has 1.6 ns of the 1.9 ns pulse (design review P3).
 
+## Readout
+
+The pixel has no source follower. SEL closes the select gate (XMSLN and XMSLP, gates SEL and SEL_B) between INT and COL, and INT is read by charge. The column converter (a later release) holds COL at a fixed level with a charge amplifier, so INT hands its charge to the amplifier's feedback capacitor and ends at the column's level, whatever level it started from.
+
+### Readout bench
+
+benches/readout.sp runs the pixel with INT preset by an initial condition and the counter idle. RST_INC, CNT, TX, CAS and RST_INT stay low, and so do the segment lines and SPAD, with Q starting low. SEL then rises and INT is read into the column charge amplifier stand-in, which is a bench element and no part of the pixel.
+
+| Element of the column charge amplifier stand-in | Value |
+|---|---|
+| Amplifier | ideal VCVS of gain 1e6, referred to V_COL |
+| V_COL | VDD - swing/2 (mid-swing, 1.12 V at slow_hot) |
+| Feedback capacitor C_F | 100 fF |
+| Reset | switch across C_F (100 Ohm), opened 1 ns into the run |
+| Column line | 1 pF to VSS |
+| SEL | rises at 2 ns with 0.1 ns edges and stays high for 100 ns |
+
+With V_COL at mid-swing no level lies more than half the swing from the column, which halves the largest charge to read and the largest step the select gate has to settle, compared with a column at either end of the swing. C_F of 100 fF keeps the amplifier's output within 0.35 V of V_COL at every corner. COL ends the output's change divided by the gain away from V_COL, and the charge of that error stays on the column line instead of C_F. At a gain of 1e6 it is under 1 % of a fine step's charge.
+
+The read charge Q is C_F times the output's fall from just before SEL rises to the end of SEL, so it is positive for INT above V_COL. The residue is V(INT) - V_COL at the end of SEL. A fine step is the swing over 1000 (1 mV). The readout passes when no level of the straight-line fit of Q against V_INT lies more than 0.5 fine step from the line (the deviation divided by the slope), and when every level ends within 0.1 fine step of V_COL. The settling time in the table is the time from just before SEL rises until INT stays within 0.1 fine step of V_COL.
+
+`python3 -m ravic.sizing.readout --corner slow_hot,tt,fast_cold --levels 11` extracts the pixel with signoff and runs 11 levels evenly spaced from VDD - swing to VDD at each corner, each level in its own folder under build/readout/ and three at a time. It writes doc/readout_sky130.csv and doc/readout_sky130.svg and exits with status 1 if a corner fails either criterion. Each run checks that INT still sits within 0.1 mV of its preset when SEL rises. That check caught a first version of the deck with gmin at 1e-15 S, whose operating point at fast_cold failed over to ngspice's transient operating point and lost INT's initial condition, so the deck keeps the default gmin.
+
+### Readout figures
+
+From `python3 -m ravic.sizing.readout --corner slow_hot,tt,fast_cold --levels 11` on 2026-12-20 at commit c62d523, on build/extracted/gated_counter_pixel.spice (`signoff extract signoff/ravic_sky130.toml gated_counter_pixel`).
+
+| Corner | Slope (fF) | C_INT by hand (fF) | Worst deviation (fine steps) | Worst residue (fine steps) | Slowest settling (ns) | Q at V_COL (fC) |
+|---|---|---|---|---|---|---|
+| slow_hot | 63.71 | 62.45 | +0.195 at 1.62 V | -0.0006 at 0.62 V | 54.2 at 0.62 V | -0.35 |
+| tt | 53.62 | 52.48 | +0.133 at 1.80 V | -0.0004 at 0.80 V | 29.2 at 0.80 V | -0.45 |
+| fast_cold | 44.86 | 43.84 | +0.151 at 1.98 V | -0.0003 at 0.98 V | 14.2 at 0.98 V | -0.61 |
+
+Every corner passes both criteria, and the whole swing is read at slow_hot. INT settles slowest at the bottom of the swing at slow_hot, 54 ns after SEL rises against the 100 ns that SEL is held. The read charge bends up in the top 0.1 V of the swing. At slow_hot the charge per volt between neighbouring levels is 63.69 to 63.70 fF from 0.62 V to 1.22 V and 63.83 fF between 1.52 V and 1.62 V, so the worst deviation lies at VDD at every corner. The cause was not traced. The fit's charge at V_COL, where INT has nothing to give, is the charge that the edges of SEL and SEL_B put on the column through the select gate (-0.35 fC at slow_hot, 5.5 fine steps of charge, and 13.5 fine steps at fast_cold). It is the same at every level to within the deviations above, so it is an offset that the column converter must take out.
+
+![Read charge and deviation from the line against V_INT](readout_sky130.svg)
+
+The hand value of C_INT is five 2 um x 2 um MIM units of the [charge_counter] table at ca (w + dw)(l + dw), plus the wiring that the extracted netlist puts on INT (6.70 fF) less its 0.45 fF to COL, which SEL shorts so that it carries no charge to the amplifier. At the kit's nominal MIM (2 fF/um2, dw 0.15 um) that is 46.22 fF + 6.26 fF = 52.48 fF. slow_hot runs the kit's high MIM corner (2.23 fF/um2, dw 0.245 um) and fast_cold its low one (1.78 fF/um2, dw 0.055 um), which give 62.45 fF and 43.84 fF. The fitted slopes lie 2.0 % to 2.3 % above these, since the hand value leaves out the junction and overlap capacitance of the four devices on INT. Against the nominal hand value the slow_hot slope is 21.4 % high, because of its MIM corner.
+
+tests/test_readout.py runs the top and the bottom of the swing at slow_hot on the extracted pixel (3.3 core-seconds) and checks that both are read to within 0.1 fine step and settle inside SEL. The slope through the two agrees with the hand value at slow_hot's MIM within 10 % and with the nominal one within 35 %, and either limit fails for a halved or doubled C_INT. It also agrees with the committed table within 1 %. The rest of the file checks the measurement on committed cases in tests/cases/readout.
+
+The full command took 60 core-seconds for 33 runs, about 1.8 core-seconds a run.
+
 ## Planted fault
 
 tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. In `.ci/run` at commit 80d476d the faulted, extracted pixel gave open_inside between 1.0e-6 and 2.1e-6 at the 10-step setting and between -3.2e-5 and -2.2e-5 at the 1000-step setting over the three corners, so the fault is caught. tests/test_photon_bench.py runs the bench on the schematic with WIN tied low and sees figures within 0.1 of 0 as well.
@@ -128,5 +171,6 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 | counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 752 at tt | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
+| readout, extracted pixel | not in signoff | 1.8 a level | `python3 -m ravic.sizing.readout --corner slow_hot,tt,fast_cold --levels 11` (60 core-seconds for 33 runs) |
 
 The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well. `.ci/run` on a clean clone at commit 80d476d took 10574 core-seconds, 45 minutes on the wall, against 4276 core-seconds before the pixel.
