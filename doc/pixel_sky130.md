@@ -2,6 +2,40 @@
 
 The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a gate window. It builds the window itself from two rising edges, SEG_OPEN and SEG_CLOSE, which the segment driver brings along the segment line, so the window's width survives a slow line. A photon whose SPAD edge comes while the window is open sets the sampler's output Q, and the charge counter (doc/counter_sky130.md) then moves one step of charge from INT. The schematic is circuits/gated_counter_pixel.spice with the sizes of the [gated_counter_pixel] table of sizing/sky130.toml; the counter is its subcircuit Xcnt. The layout is drawn by ravic/cells/gated_counter_pixel.py as one flat cell.
 
+## Datasheet
+
+| Item | Value |
+|---|---|
+| Supply | 1.8 V (tt), 1.62 V at 125 C (slow_hot), 1.98 V at -40 C (fast_cold) |
+| Cell | 23.52 um x 23.61 um (555.3 um2), one flat cell |
+| Full swing of INT | 1.0 V, from VDD down |
+| Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
+| Devices | nfet_01v8 and pfet_01v8, 62 transistors (27 in the counter, 35 in the gate logic) |
+
+The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from `signoff run signoff/ravic_sky130.toml` on a clone at commit cb9c8cb (its spec/table.md and spec/values.csv). That layout is the one built at the commits since. inc_wiring did not run in that clone, because the clone had no installed `ravic` package for the bench's command, so its figure is from `.ci/run` at commit 9a1482b, the same layout. A figure of two values is at the 10-step and the 1000-step setting.
+
+| Row | Limit | tt | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|
+| inl | at most 2 steps | 0.42 | 1.35 | 0.57 | met |
+| gain_coarse (steps to full swing, lowest V_GAIN) | at most 10 | 8.79 | 9.90 | 8.20 | met |
+| gain_fine (steps to full swing, highest V_GAIN) | at least 1000 | 3162 | 1414 | 6103 | met |
+| eq3 (differential form) | -20 % to 20 % | +7.35 % | -2.92 % | +13.43 % | met |
+| headroom_mtx / headroom_cas, 10 steps | at least 4 U_T | | 4.42 / 9.21 | | met |
+| headroom_mtx_fine, 1000 steps | at least 4 U_T | | 4.16 | | met |
+| headroom_cas_fine, 1000 steps | at least 4 U_T | | 2.81 | | missed, out of reach (three attempts in doc/attempts) |
+| photon_open_inside | 0.9 to 1.1 | 1.0002 / 1.0066 | 1.0004 / 1.0061 | 1.0001 / 1.0054 | met |
+| photon_close_inside | 0.9 to 1.1 | 1.0002 / 1.0066 | 1.0003 / 0.9913 | 1.0001 / 1.0054 | met |
+| photon_open_outside | -0.1 to 0.1 | 1.1e-6 / -1.4e-4 | 4.7e-6 / -8.0e-5 | 1.9e-6 / -1.0e-4 | met |
+| photon_close_outside | -0.1 to 0.1 | 1.1e-6 / -1.4e-4 | 4.7e-6 / -8.0e-5 | 1.9e-6 / -1.0e-4 | met |
+| photon rows, 20 mismatch samples at tt | as above | inside 1.0001 to 1.0127, outside -2.1e-4 to 1.3e-6 | | | met |
+| photon_return | 0 | 0 | 0 | 0 | met |
+| pixel_width / pixel_height | at most 25 um | 23.52 / 23.61 | | | met |
+| inc_wiring | at most 10 % | 17.0 % (layout) | | | missed, open in signoff/pending |
+| step_spread_stretch, 100 steps, 40 samples at tt | at most 5 % (stretch) | 17.4 % | | | missed (stretch) |
+| step_1000_stretch, 1000 steps, 40 samples at tt | at most 5 % (stretch) | 24.5 % | | | missed (stretch) |
+| gain_fine_stretch | at least 10000 (stretch) | 3162 | 1414 | 6103 | missed (stretch) |
+| gate_fwhm, skew, skew_mc_stretch, step_neighbours | | | | | not measured: the row and the V_GAIN network are not built |
+
 ## Ports
 
 | Port | Direction | Function |
