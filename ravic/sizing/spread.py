@@ -1,9 +1,11 @@
-"""Step spread of the charge counter: the spread bench's V_GAIN and each device's share of the spread."""
+"""Step spread of the charge counter: the spread bench's V_GAIN, each device's share of the spread and
+the spread over mismatch samples on the extracted pixel."""
 
 import argparse
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -376,6 +378,15 @@ def study_deck(gains, shift=None, listed=(), v_tx=None, levels=LEVELS):
 
     `listed` devices print their drawn values at the first setting; `v_tx` sets M_TX's gate.
     """
+    deck = _study_text(gains, shift, listed, v_tx, levels)
+    try:
+        return characterise.counter_alone(deck)
+    except characterise.CharacteriseError as error:
+        raise SpreadError(str(error)) from None
+
+
+def _study_text(gains, shift=None, listed=(), v_tx=None, levels=LEVELS, held=None):
+    """spread.sp at every study setting, still in its pixel form; `held` prints its drawn value at every setting."""
     deck = with_levels(characterise.read_deck("spread.sp"), levels)
     windows = bench_windows(deck) | {10: COARSE_WINDOW}
     settings = "\n".join([
@@ -396,14 +407,13 @@ def study_deck(gains, shift=None, listed=(), v_tx=None, levels=LEVELS):
             after_reset += [f"    let value_now = {device.probe}",
                             f'    echo "spread_drawn {device.name} $&value_now"']
         after_reset.append("  end")
+    if held is not None:
+        after_reset += [f"  let value_held = {held.probe}", '  echo "spread_held $&value_held"']
     if after_reset:
         deck = _replace_one(deck, r"^  reset$", "  reset\n" + "\n".join(after_reset))
     if v_tx is not None:
         deck = _replace_one(deck, r"^alterparam prime = 1$", f"alterparam prime = 1\nalterparam v_tx = {v_tx:.9g}")
-    try:
-        return characterise.counter_alone(deck)
-    except characterise.CharacteriseError as error:
-        raise SpreadError(str(error)) from None
+    return deck
 
 
 def read_echoes(output, kind, columns):
@@ -615,6 +625,312 @@ def report(devices, table, rss, skewed, spread, nominal, gains, gate, check, dra
     return "\n".join(lines) + "\n"
 
 
+# the study on the extracted pixel
+
+# signoff draws its spread samples with seeds 1 to 40 through the same header as
+# runner.run, so the study starts past them to give an independent second draw.
+FIRST_SEED = 41
+STRETCH = 0.05
+PIXEL = "gated_counter_pixel"
+STUDY = ROOT / "build" / "spread_study"
+STUDY_TABLE = ROOT / "doc" / "spread_sky130.csv"
+STUDY_PLOT = ROOT / "doc" / "spread_sky130.svg"
+STUDY_COMMAND = "python3 -m ravic.sizing.spread study"
+COLUMNS = ["run", *(FIGURES[setting] for setting in SETTINGS), "mtx_delvto_mv"]
+
+
+def transfer_device(netlist, gate="xcnt_gtx"):
+    """M_TX of the flat extracted pixel: the one NMOS whose gate is the counter's TX gate node."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpreadError(f"netlist missing: {path}")
+    _, body = _subcircuit(_statements(path.read_text()), PIXEL, path)
+    fields = [line.split() for line in body]
+    found = [words for words in fields
+             if len(words) > 5 and words[2].lower() == gate and words[5].lower() == TRANSISTORS[0]]
+    if len(found) != 1:
+        raise SpreadError(f"{path}: {len(found)} NMOS with the gate {gate}, expected one (M_TX)")
+    sizes = _assignments(" ".join(found[0][6:]))
+    try:
+        return Device(found[0][0].lower(), TRANSISTORS[0], float(sizes["w"]), float(sizes["l"]))
+    except (KeyError, ValueError):
+        raise SpreadError(f"{path}: garbled device line {' '.join(found[0])!r}") from None
+
+
+def pixel_study_deck(gains, netlist, levels=LEVELS, held=None):
+    """spread.sp at every study setting on a pixel's extracted netlist, and the netlists to run it on."""
+    try:
+        if not characterise.holds_pixel(netlist):
+            raise SpreadError(f"{netlist} holds no {PIXEL}")
+        deck, netlists = characterise.pixel_bench(_study_text(gains, levels=levels, held=held), netlist)
+    except characterise.CharacteriseError as error:
+        raise SpreadError(str(error)) from None
+    if len(netlists) != 1:
+        raise SpreadError(f"{netlist} is the pixel's schematic; the study runs on the extracted pixel")
+    return deck, netlists
+
+
+def held_value(output, count=len(SETTINGS)):
+    """The drawn value printed at each setting, which must be the same in every frame of a sample."""
+    values = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:1] != ["spread_held"]:
+            continue
+        try:
+            values.append(float(fields[1]) if len(fields) == 2 else math.nan)
+        except ValueError:
+            values.append(math.nan)
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise SpreadError(f"{len(values)} finite spread_held lines, expected {count}")
+    if max(values) - min(values) > 1e-6 * max(abs(value) for value in values):
+        raise SpreadError(f"the drawn value moved between the settings: {values}")
+    return values[0]
+
+
+@dataclass
+class Study:
+    seeds: list
+    steps: dict
+    drawn: list
+    nominal: dict
+    nominal_drawn: float
+
+    def check(self, expected):
+        if len(self.seeds) != expected or len(set(self.seeds)) != len(self.seeds):
+            raise SpreadError(f"{len(set(self.seeds))} distinct samples of {expected}")
+        for setting in SETTINGS:
+            if len(self.steps.get(setting, ())) != len(self.seeds):
+                raise SpreadError(f"{len(self.steps.get(setting, ()))} steps at the {setting}-step setting "
+                                  f"for {len(self.seeds)} samples")
+            if not all(value > 0 for value in self.steps[setting]):
+                raise SpreadError(f"a step at the {setting}-step setting is not positive")
+        return self
+
+    def spread(self, setting):
+        return sigma_over_mean(self.steps[setting], len(self.seeds))
+
+    def mean(self, setting):
+        return float(np.mean(self.steps[setting]))
+
+    def relative_steps(self, setting):
+        return [value / self.mean(setting) - 1 for value in self.steps[setting]]
+
+
+def widest(study):
+    """The setting with the largest sigma/mean."""
+    spreads = {setting: study.spread(setting) for setting in SETTINGS}
+    return max(spreads, key=spreads.get)
+
+
+def within_stretch(spread_fraction):
+    return spread_fraction <= STRETCH
+
+
+def spread_error(samples):
+    """Relative one-sigma error of a sample standard deviation of normal data."""
+    return 1 / math.sqrt(2 * (samples - 1))
+
+
+def agrees(first, second, samples, sigmas=3):
+    """Whether two sigma/mean figures of independent draws of `samples` each agree.
+
+    The ratio's logarithm has a standard deviation of about sqrt(2) times the
+    relative error of one sigma, so with 40 samples a factor of 1.62 passes and a
+    factor of 2 fails.
+    """
+    if not (first > 0 and second > 0) or samples < 2:
+        raise SpreadError(f"can't compare sigma/mean {first} with {second} over {samples} samples")
+    return abs(math.log(first / second)) <= sigmas * math.sqrt(2) * spread_error(samples)
+
+
+def write_study_table(path, study, command, gains, netlist):
+    settings = " / ".join(f"{gains[setting]:.6g}" for setting in SETTINGS)
+    lines = [f"# generated by {command}",
+             f"# {CORNER}, {relative(netlist)}, V_GAIN {settings} V at the 10 / 100 / 1000-step settings, "
+             f"seeds {study.seeds[0]} to {study.seeds[-1]}; steps in mV",
+             ",".join(COLUMNS),
+             ",".join(["nominal", *(f"{study.nominal[setting]:.6g}" for setting in SETTINGS),
+                       f"{study.nominal_drawn * 1e3:.6g}"])]
+    for index, seed in enumerate(study.seeds):
+        lines.append(",".join([str(seed), *(f"{study.steps[setting][index]:.6g}" for setting in SETTINGS),
+                               f"{study.drawn[index] * 1e3:.6g}"]))
+    lines.append(",".join(["mean", *(f"{study.mean(setting):.6g}" for setting in SETTINGS), ""]))
+    lines.append(",".join(["sigma_over_mean", *(f"{study.spread(setting):.6g}" for setting in SETTINGS), ""]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_study_table(path, expected=SAMPLES):
+    path = Path(path)
+    if not path.is_file():
+        raise SpreadError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(f"# generated by {STUDY_COMMAND}"):
+        raise SpreadError(f"{path}: first line does not name {STUDY_COMMAND}")
+    return parse_study(lines[1:], path, expected)
+
+
+def parse_study(lines, path, expected=SAMPLES):
+    """The study's samples from the lines of its table; the mean and sigma/mean rows must match them."""
+    rows = [line for line in lines if not line.startswith("#")]
+    if not rows or rows[0].split(",") != COLUMNS:
+        raise SpreadError(f"{path}: header is not {','.join(COLUMNS)}")
+    found, summary = {}, {}
+    for line in rows[1:]:
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise SpreadError(f"{path}: garbled line {line!r}")
+        name = fields[0]
+        try:
+            values = [float(field) for field in fields[1:1 + len(SETTINGS)]]
+            drawn = float(fields[-1]) * 1e-3 if name not in ("mean", "sigma_over_mean") else None
+        except ValueError:
+            raise SpreadError(f"{path}: garbled line {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SpreadError(f"{path}: garbled line {line!r}")
+        if name in ("nominal", "mean", "sigma_over_mean"):
+            table, key = summary, name
+        elif re.fullmatch(r"\d+", name):
+            table, key = found, int(name)
+        else:
+            raise SpreadError(f"{path}: garbled line {line!r}")
+        if key in table:
+            raise SpreadError(f"{path}: {name} twice")
+        table[key] = (values, drawn)
+    for name in ("nominal", "mean", "sigma_over_mean"):
+        if name not in summary:
+            raise SpreadError(f"{path}: no {name} row")
+    seeds = list(found)
+    study = Study(seeds, {setting: [found[seed][0][index] for seed in seeds] for index, setting in enumerate(SETTINGS)},
+                  [found[seed][1] for seed in seeds], dict(zip(SETTINGS, summary["nominal"][0])),
+                  summary["nominal"][1])
+    try:
+        study.check(expected)
+    except SpreadError as error:
+        raise SpreadError(f"{path}: {error}") from None
+    for name, figure in (("mean", study.mean), ("sigma_over_mean", study.spread)):
+        for setting, stored in zip(SETTINGS, summary[name][0]):
+            if not math.isclose(stored, figure(setting), rel_tol=1e-4):
+                raise SpreadError(f"{path}: {name} at {setting} steps is {stored}, the samples give {figure(setting):.6g}")
+    return study
+
+
+def write_study_plot(path, study, command):
+    """sigma/mean at each setting against the stretch limit, over every sample's relative step."""
+    width, height, margin, left, right = 420, 260, 40, 60, 110
+    values = [value for setting in SETTINGS for value in study.relative_steps(setting)]
+    top = math.ceil(max(values + [STRETCH]) * 5 + 0.01) / 5
+    bottom = math.floor(min(values) * 5 - 0.01) / 5
+    columns = {setting: left + (index + 0.5) * width / len(SETTINGS) for index, setting in enumerate(SETTINGS)}
+
+    def y(fraction):
+        return margin + (top - fraction) / (top - bottom) * height
+
+    # The command's options carry double hyphens, which an XML comment may not hold,
+    # so it goes in the first line as the plot's description.
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{left + width + right}" height="{height + 2 * margin + 24}" '
+             f'font-family="sans-serif" font-size="11"><desc>generated by {command}</desc>',
+             f'<rect x="{left}" y="{y(top)}" width="{width}" height="{height}" fill="none" stroke="black"/>']
+    for level in np.arange(bottom, top + 0.01, 0.2):
+        parts.append(f'<line x1="{left}" y1="{y(level):.1f}" x2="{left + width}" y2="{y(level):.1f}" stroke="#eee"/>')
+        label = "0 %" if abs(level) < 1e-9 else f"{level * 100:+.0f} %"
+        parts.append(f'<text x="{left - 6}" y="{y(level) + 4:.1f}" text-anchor="end">{label}</text>')
+    parts.append(f'<line x1="{left}" y1="{y(STRETCH):.1f}" x2="{left + width}" y2="{y(STRETCH):.1f}" '
+                 'stroke="#d62728" stroke-dasharray="5,3"/>')
+    parts.append(f'<text x="{left + width + 6}" y="{y(STRETCH) + 4:.1f}" fill="#d62728">'
+                 f'stretch limit {STRETCH * 100:.0f} %</text>')
+    for setting, centre in columns.items():
+        relative_steps = study.relative_steps(setting)
+        for index, value in enumerate(relative_steps):
+            offset = (index / max(len(relative_steps) - 1, 1) - 0.5) * 40
+            parts.append(f'<circle cx="{centre + offset:.1f}" cy="{y(value):.1f}" r="2" fill="#888"/>')
+        spread_fraction = study.spread(setting)
+        parts.append(f'<line x1="{centre - 30:.1f}" y1="{y(spread_fraction):.1f}" x2="{centre + 30:.1f}" '
+                     f'y2="{y(spread_fraction):.1f}" stroke="#1f77b4" stroke-width="3"/>')
+        parts.append(f'<text x="{centre + 34:.1f}" y="{y(spread_fraction) + 4:.1f}" fill="#1f77b4">'
+                     f'{spread_fraction * 100:.1f} %</text>')
+        parts.append(f'<text x="{centre:.1f}" y="{y(bottom) + 16:.1f}" text-anchor="middle">{setting} steps</text>')
+    parts.append(f'<text x="{left}" y="{margin - 22}">{CORNER}, {len(study.seeds)} mismatch samples: sigma/mean in blue, '
+                 'each sample\'s</text>')
+    parts.append(f'<text x="{left}" y="{margin - 8}">step/mean - 1 in grey, stretch limit on sigma/mean in red</text>')
+    parts.append("</svg>")
+    Path(path).write_text("\n".join(parts) + "\n")
+
+
+def study_command(args):
+    words = [STUDY_COMMAND, "--jobs", str(args.jobs), "--samples", str(args.samples)]
+    if args.first_seed != FIRST_SEED:
+        words += ["--first-seed", str(args.first_seed)]
+    for option, path, default in (("--table", args.table, STUDY_TABLE), ("--plot", args.plot, STUDY_PLOT)):
+        if Path(path).resolve() != default:
+            words += [option, str(relative(path))]
+    return " ".join(words)
+
+
+def mismatch_study(args):
+    corner = runner.corners()[CORNER]
+    if args.samples < 2 or args.jobs < 1:
+        raise SpreadError(f"{args.samples} samples on {args.jobs} jobs")
+    source = characterise.extract(PIXEL)
+    made_from, gains = read_params()
+    if made_from.resolve() != source.resolve():
+        raise SpreadError(f"{relative(PARAMS)} was calibrated on {relative(made_from)}, not on {relative(source)}")
+
+    # copies taken at the start, as in shares
+    STUDY.mkdir(parents=True, exist_ok=True)
+    netlist = STUDY / "netlist.spice"
+    levels = STUDY / "counter_params.sp"
+    netlist.write_text(source.read_text())
+    levels.write_text(LEVELS.read_text())
+    held = transfer_device(netlist)
+
+    # the 10-step setting's V_GAIN from the short form; the others stay at spread_params.sp
+    calibrated, calibration_seconds = calibrate(corner, STUDY / "calibration", netlist, levels)
+    gains = gains | {10: calibrated[10]}
+    deck, netlists = pixel_study_deck(gains, netlist, levels, held)
+    seeds = list(range(args.first_seed, args.first_seed + args.samples))
+    jobs = [("nominal", None)] + [(f"sample_{seed}", seed) for seed in seeds]
+
+    def work(job):
+        name, seed = job
+        return name, runner.run(deck, corner, STUDY / name, netlists=netlists, seed=seed)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(pool.map(work, jobs))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    samples = [results[f"sample_{seed}"] for seed in seeds]
+    found = Study(seeds, {setting: [steps_of(result, SETTINGS)[setting] for result in samples] for setting in SETTINGS},
+                  [held_value(result.output) for result in samples], steps_of(results["nominal"], SETTINGS),
+                  held_value(results["nominal"].output)).check(args.samples)
+    command = study_command(args)
+    write_study_table(args.table, found, command, gains, source)
+    write_study_plot(args.plot, found, command)
+
+    print(f"{CORNER}, {relative(source)}, seeds {seeds[0]} to {seeds[-1]}, {held.name} as M_TX")
+    print("V_GAIN: " + ", ".join(f"{gains[setting]:.6g} V ({setting} steps)" for setting in SETTINGS)
+          + "; the short form gave " + ", ".join(f"{calibrated[setting]:.6g} V" for setting in BENCH_SETTINGS)
+          + " at 100 and 1000 steps")
+    for setting in SETTINGS:
+        spread_fraction = found.spread(setting)
+        verdict = "within" if within_stretch(spread_fraction) else "past"
+        print(f"{setting} steps: mean {found.mean(setting):.5g} mV (nominal {found.nominal[setting]:.5g} mV), "
+              f"sigma/mean {spread_fraction * 100:.2f} %, {verdict} the {STRETCH * 100:.0f} % stretch limit")
+    print(f"largest at {widest(found)} steps")
+    print(f"short form {calibration_seconds:.0f} core-s, {len(jobs)} runs {seconds:.0f} core-s")
+    print(f"wrote {relative(args.table)} and {relative(args.plot)}")
+    return 0
+
+
+def replot(args):
+    found = read_study_table(args.table, args.samples)
+    write_study_plot(args.plot, found, f"python3 -m ravic.sizing.spread plot --samples {args.samples}")
+    print(f"wrote {relative(args.plot)} from {relative(args.table)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -626,9 +942,20 @@ def main(argv=None):
     study.add_argument("--check", default=CHECKED, help="M_TX's instance, whose threshold shift is held "
                        "against a shift of V_TX")
     study.add_argument("--jobs", type=int, default=os.cpu_count())
+    sampled = commands.add_parser("study", help="the step's spread over mismatch samples on the extracted pixel "
+                                  "at every setting")
+    sampled.add_argument("--jobs", type=int, default=3)
+    sampled.add_argument("--samples", type=int, default=SAMPLES)
+    sampled.add_argument("--first-seed", type=int, default=FIRST_SEED)
+    sampled.add_argument("--table", type=Path, default=STUDY_TABLE)
+    sampled.add_argument("--plot", type=Path, default=STUDY_PLOT)
+    drawn = commands.add_parser("plot", help="redraw the study's plot from its table")
+    drawn.add_argument("--samples", type=int, default=SAMPLES)
+    drawn.add_argument("--table", type=Path, default=STUDY_TABLE)
+    drawn.add_argument("--plot", type=Path, default=STUDY_PLOT)
     args = parser.parse_args(argv)
     try:
-        return {"params": params, "shares": shares}[args.command](args)
+        return {"params": params, "shares": shares, "study": mismatch_study, "plot": replot}[args.command](args)
     except (SpreadError, characterise.CharacteriseError, runner.RunError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1

@@ -42,6 +42,7 @@ The blocks built so far are on SKY130: the charge-transfer counter (`charge_coun
 | `python3 -m ravic.sizing.photon sweep` | doc/pixel_sweep_sky130.csv and .svg, the counted fraction across each WIN edge at every corner and over 20 samples |
 | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` | benches/spread_params.sp, the spread bench's V_GAIN |
 | `python3 -m ravic.sizing.spread shares` | each counter device's share of the step's spread |
+| `python3 -m ravic.sizing.spread study [--jobs N] [--samples 40]` | doc/spread_sky130.csv and .svg, the step's spread at the 10-, 100- and 1000-step settings over mismatch samples on the extracted pixel; `... spread plot` redraws the plot |
 | `python3 -m ravic.sizing.counter --extracted --dry-run` | the counter's bias grid |
 | `python3 -m ravic.sizing.readout [--corner C,...] [--levels N]` | doc/readout_sky130.csv and .svg, INT read by charge through SEL over the full swing |
 

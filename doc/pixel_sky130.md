@@ -191,6 +191,32 @@ tests/test_readout.py runs the top and the bottom of the swing at slow_hot on th
 
 The full command took 60 core-seconds for 33 runs, about 1.8 core-seconds a run.
 
+## Spread of the step
+
+M_TX's threshold sets almost the whole spread of the step (doc/counter_sky130.md), and signoff's spread bench measures it at the 100- and 1000-step settings only. We ran the same bench over mismatch samples at all three settings on the extracted pixel with `python3 -m ravic.sizing.spread study --jobs 3 --samples 40`, at tt, on 2026-12-20 at commit cb9c8cb (the command itself uncommitted in the working tree). The netlist is build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel`, identical apart from its title line to the one of signoff's last spread run. V_GAIN is held at the values in benches/spread_params.sp for 100 and 1000 steps. For 10 steps it is set to the short form's calibration on the same netlist, made at the start of the study. The deck is benches/spread.sp with a 10-step frame added in front, whose step is the mean of the four counts after the first one (the 100- and 1000-step frames average counts 11 to 14, as in the bench).
+
+Each sample is one ngspice run with the kit's mismatch switched on (MC_MM_SWITCH = 1) and `.option seed=N`. This header comes from ravic/sizing/runner.py and is the same one signoff writes for its spread samples. Signoff uses seeds 1 to 40, so the study uses seeds 41 to 80, which gives an independent second draw. Every frame prints M_TX's drawn threshold shift, and a sample whose shift differs between its three frames is refused. As a check of the mechanism, we ran the study's deck once at seed 1. It gave 14.7405 mV and 1.79812 mV against 14.7432 mV and 1.79791 mV in signoff's sample 1, so both draw the same devices.
+
+| Setting | V_GAIN (V) | Nominal step (mV) | Mean step (mV) | sigma/mean, seeds 41 to 80 | signoff, seeds 1 to 40 | Limit |
+|---|---|---|---|---|---|---|
+| 10 steps | 0.030269 | 99.671 | 98.376 | 4.16 % | | none |
+| 100 steps | 0.265681 | 10.041 | 9.582 | 18.59 % | 17.38 % (step_spread_stretch) | 5 % (stretch) |
+| 1000 steps | 0.362699 | 1.0109 | 0.9640 | 26.11 % | 24.49 % (step_1000_stretch) | 5 % (stretch) |
+
+The signoff figures come from the values.csv of the `signoff run signoff/ravic_sky130.toml` that wrote build/signoff/ravic_sky130 on 2026-12-20 (12:24 UTC), on the same extracted netlist.
+
+The study lies 7.0 % above signoff at 100 steps and 6.6 % above it at 1000 steps. With 40 samples one sigma/mean is known to about 11 % (one sigma, 1/sqrt(2 x 39)), so the ratio of two independent draws scatters by about 16 %. Both figures are well inside the bound that tests/test_spread.py applies, three times that scatter, which lets a ratio of 1.62 pass and fails a factor of 2. At 10 steps the study's 4.16 % can be compared with the root-sum-square of the one-sigma shifts in doc/counter_sky130.md, 3.68 %. That figure was found on the counter's schematic alone, not on the extracted pixel. The ratio, 1.13, is inside the same bound.
+
+The 10-step setting stays under 5 %, while 100 and 1000 steps miss the stretch limit by factors of 3.7 and 5.2. M_TX's draw explains most of the spread. The logarithm of the step follows M_TX's drawn shift with a correlation of -0.976, -0.960 and -0.967 at 10, 100 and 1000 steps. The fitted slopes, -0.34 %, -1.50 % and -2.06 % per mV, give -3.8 %, -16.8 % and -23.1 % for M_TX's one sigma of 11.2 mV. These are close to M_TX's share on the schematic (-3.64 %, -16.12 % and -22.03 %). The mean step lies 1.3 % to 4.6 % under the nominal one, because M_TX's draws over these seeds average +2.7 mV (0.24 sigma). The 1000-step samples run from 0.47 mV to 1.60 mV, which is -52 % to +66 % of their mean. That skew is expected, since in weak inversion the step goes as exp(-V_T / n U_T).
+
+![Step spread over 40 mismatch samples against the stretch limit](spread_sky130.svg)
+
+The plot has sigma/mean at each setting in blue and every sample's step over the mean, less one, in grey. The 5 % line is the limit on sigma/mean. doc/spread_sky130.csv holds the nominal run, every sample's three steps and M_TX's drawn shift, the means and sigma/mean. `python3 -m ravic.sizing.spread plot` redraws the plot from that table.
+
+tests/test_spread.py reads committed sample lists in tests/cases/spread/. A sigma/mean of 4.99 % passes, and 5.01 % fails at either end of the range of settings, where it must also be picked as the widest. A list that is short (39 samples), garbled, has a seed twice or a sample without its step fails, and so does a summary row that does not follow from the samples. The same file checks that sigma_over_mean, applied to signoff's 40 samples (tests/cases/spread/signoff_samples.csv, copied from its run logs), gives signoff's own 0.173772 and 0.244851. It also checks that doc/spread_sky130.csv agrees with those two figures and with the 10-step root-sum-square. None of these tests simulates.
+
+The short form at the start took 756 core-seconds. The 41 runs (the nominal run and 40 samples) took 3211 core-seconds, about 78 a run. The whole study took 31 minutes on the wall with three jobs, with signoff and other workers' runs on the other cores.
+
 ## Planted fault
 
 tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. In `.ci/run` at commit 80d476d the faulted, extracted pixel gave open_inside between 1.0e-6 and 2.1e-6 at the 10-step setting and between -3.2e-5 and -2.2e-5 at the 1000-step setting over the three corners, so the fault is caught. tests/test_photon_bench.py runs the bench on the schematic with WIN tied low and sees figures within 0.1 of 0 as well.
@@ -205,6 +231,7 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 | counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 752 at tt | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
+| spread study, extracted pixel | not in signoff | about 78 a sample, and 756 for the short form's calibration | `python3 -m ravic.sizing.spread study --jobs 3 --samples 40` (3211 core-seconds for 41 runs) |
 | readout, extracted pixel | not in signoff | 1.8 a level | `python3 -m ravic.sizing.readout --corner slow_hot,tt,fast_cold --levels 11` (60 core-seconds for 33 runs) |
 
 The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well. `.ci/run` on a clean clone at commit 80d476d took 10574 core-seconds, 45 minutes on the wall, against 4276 core-seconds before the pixel.
