@@ -16,7 +16,7 @@ The plan went through one design review before any design work. Its reviewers ha
      - At slow_hot an empty cycle lifted INT by 1.6 mV at INT = 0.63 V, because TX reached M_TX's gate in every pixel while INC sat at VDD.
      - high
      - TX and CAS reach M_TX's and the cascode's gates only through transmission gates closed by QX (Q or RST_INT), which hold both gates at VSS otherwise, so an empty cycle leaves the whole transfer path off. C_INC : C_INT is 2 : 5. The INT reset PMOS and the SEL gate are drawn long to cut their leakage into INT.
-     - tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt, from rest and after a burst of counts. tests/test_counter_history.py: a dark frame of 1000 empty cycles at slow_hot and fast_cold (a listed miss, C9). The photon bench's outside rows at the 10-step and 1000-step settings with INT 0.95 of the swing down, at every corner on the extracted pixel (`signoff run`).
+     - `python3 -m ravic.sizing.drift --corner slow_hot fast_cold --levels 11 --jobs 2` (doc/pixel_sky130.md, doc/drift_sky130.csv): twenty empty cycles after 30 counts at 11 levels through the swing at slow_hot and fast_cold on the extracted pixel, at the 1000-step setting. Every cycle moves INT by less than 0.1 step; the largest is +0.076 step at slow_hot, in the first empty cycle after the counts, at every level. tests/test_drift.py checks the measurement and one counted cycle against the short form's step. tests/test_counter_empty.py: twenty empty cycles at the top, middle and bottom of the swing at slow_hot and tt on the counter alone, from rest and after a burst of counts. tests/test_counter_history.py: a dark frame of 1000 empty cycles at slow_hot and fast_cold (a listed miss, C9). The photon bench's outside rows at the 10-step and 1000-step settings with INT 0.95 of the swing down, at every corner on the extracted pixel (`signoff run`).
    * - O2
      - An in-pixel source follower cut off in the lowest 0.17 V of the swing at slow_hot.
      - medium

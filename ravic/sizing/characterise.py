@@ -321,8 +321,8 @@ def cached_short_form(corner_name):
     return short_form(corner, BUILD / f"short_{corner_name}")
 
 
-def level_steps(output, setting):
-    """Steps of one setting's eleven levels from the short form's counter_level lines, top first."""
+def level_records(output, setting):
+    """Start and step of one setting's eleven levels from the short form's counter_level lines, top first."""
     found = {}
     for line in output.splitlines():
         fields = line.split()
@@ -331,16 +331,22 @@ def level_steps(output, setting):
         if len(fields) != 9:
             raise CharacteriseError(f"garbled line: {line!r}")
         try:
-            level, step_uv = int(fields[2]), float(fields[5])
+            level, start, step_uv = int(fields[2]), float(fields[4]), float(fields[5])
         except ValueError:
             raise CharacteriseError(f"garbled line: {line!r}") from None
         # a failed run prints zeros
-        if level in found or not 0 <= level < LEVELS or not (math.isfinite(step_uv) and step_uv > 0):
+        if (level in found or not 0 <= level < LEVELS or not math.isfinite(start)
+                or not (math.isfinite(step_uv) and step_uv > 0)):
             raise CharacteriseError(f"garbled line: {line!r}")
-        found[level] = step_uv * 1e-6
+        found[level] = (start, step_uv * 1e-6)
     if sorted(found) != list(range(LEVELS)):
         raise CharacteriseError(f"setting {setting} lacks levels {sorted(set(range(LEVELS)) - set(found))}")
     return [found[level] for level in range(LEVELS)]
+
+
+def level_steps(output, setting):
+    """Steps of one setting's eleven levels from the short form's counter_level lines, top first."""
+    return [step for _, step in level_records(output, setting)]
 
 
 # own decks

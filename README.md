@@ -44,6 +44,7 @@ The blocks built so far are on SKY130: the charge-transfer counter (`charge_coun
 | `python3 -m ravic.sizing.spread shares` | each counter device's share of the step's spread |
 | `python3 -m ravic.sizing.spread study [--jobs N] [--samples 40]` | doc/spread_sky130.csv and .svg, the step's spread at the 10-, 100- and 1000-step settings over mismatch samples on the extracted pixel; `... spread plot` redraws the plot |
 | `python3 -m ravic.sizing.counter --extracted --dry-run` | the counter's bias grid |
+| `python3 -m ravic.sizing.drift [--corner C ...] [--levels N] [--jobs N]` | doc/drift_sky130.csv and .svg, INT's movement in twenty empty cycles after counting, at levels through the swing on the extracted pixel |
 | `python3 -m ravic.sizing.readout [--corner C,...] [--levels N]` | doc/readout_sky130.csv and .svg, INT read by charge through SEL over the full swing |
 
 The generated parameter files must be made again whenever the pixel's layout or bias changes; tests/test_photon.py and tests/test_spread.py fail until they are.

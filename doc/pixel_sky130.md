@@ -217,6 +217,38 @@ tests/test_spread.py reads committed sample lists in tests/cases/spread/. A sigm
 
 The short form at the start took 756 core-seconds. The 41 runs (the nominal run and 40 samples) took 3211 core-seconds, about 78 a run. The whole study took 31 minutes on the wall with three jobs, with signoff and other workers' runs on the other cores.
 
+## Empty cycles through the swing
+
+A cycle with no photon must leave INT where it is (design review O1). We check this on the extracted pixel with benches/pixel_empty.sp, which runs the whole pixel (window generator, sampler and counter) with SEG_OPEN and SEG_CLOSE toggling in every cycle as in benches/pixel_cycle.sp. In the counted cycles a switch of the bench fires the SPAD model 2.6 ns into the cycle, as the counter bench does, and in the empty cycles the SPAD never fires. `python3 -m ravic.sizing.drift` runs the bench at 11 levels of INT from VDD down to VDD - 1.0 V at slow_hot and fast_cold, two runs at a time, each in its own folder under build/drift/.
+
+Each run starts INT by initial condition about 27 mV above its level and CASN at V_CAS - 0.85 V (the short form's casn_low), counts 30 photons to bring CASN to its counting level, and then runs 20 empty cycles. INT is read 1.9 ns into every cycle, where SEL reads it, and the movement of a cycle is the difference of two reads in fine steps of 1 mV (swing/1000). V_GAIN is the short form's calibration of the 1000-step setting (benches/counter.sp) on the extracted pixel at the same corner, run in build/drift/short_<corner>.
+
+| Corner | V_GAIN, 1000-step setting |
+|---|---|
+| slow_hot | 0.391337 V |
+| fast_cold | 0.348071 V |
+
+We did not prime through SEL as benches/counter_empty.sp does on the counter alone. On the extracted pixel CASN is kicked about 45 mV down when SEL falls, and at tt the first count after that was 2.8 steps and the sixth still 1.25 steps. The bench keeps gmin at its default of 1e-12 S. With gmin cut to 1e-15 S, as counter_empty.sp has it, the operating point fails at fast_cold and the transient operating point that ngspice falls back on ignores the initial conditions. The default gmin draws a few pA from INT, under 0.001 step a cycle.
+
+### Results
+
+From `python3 -m ravic.sizing.drift --corner slow_hot fast_cold --levels 11 --jobs 2` on build/extracted/gated_counter_pixel.spice, run on 2026-12-20 at commit 8be2dfe with the study's own files not yet committed. doc/drift_sky130.csv holds every cycle of every run.
+
+| Corner | INT at the first empty cycle | First empty cycle | Largest of cycles 2 to 20 | Mean over 20 cycles | Q in empty cycles, peak |
+|---|---|---|---|---|---|
+| slow_hot | 1.587 V to 0.615 V | +0.0745 to +0.0760 step | -0.0015 to +0.0002 step | +0.0024 to +0.0038 step | 0.127 V |
+| fast_cold | 1.964 V to 0.992 V | -0.0015 to -0.0007 step | -0.0009 to 0.0000 step | -0.0009 to 0.0000 step | 0.0075 V |
+
+Every cycle at every level moves INT by less than 0.1 step, so O1's criterion is met at both corners. The margin is small at slow_hot, where the first empty cycle after a count lifts INT by about 0.076 step at every level, three quarters of the limit. The later cycles move INT by under 0.0015 step, most of it downward at the top of the swing. In a run of the same bench from mid-swing at slow_hot with three empty cycles (build/drift/first_cycle_slow_hot), INT at the start of the first empty cycle lay 7.7 mV below its value at the read and was still recovering from the end of the counted cycle's transfer, against 0.06 mV in the second empty cycle. Read at 9.5 ns instead of 1.9 ns, the same first cycle moves +0.044 step. The cause of the recovery was not traced further.
+
+![Movement of INT in empty cycles](drift_sky130.svg)
+
+The left panel has every empty cycle against the limits of 0.1 step, with the first cycle after the counts as a ring. The right panel enlarges cycles 2 to 20. The line is the mean of cycles 2 to 20.
+
+### Scale and sign
+
+The last of the 30 counted cycles of each run is compared with the short form's step at the same INT, taken between the short form's two nearest levels. They agree within -0.6 % to +0.8 % in all 22 runs (slow_hot -0.9699 to -0.9836 step against 0.9620 to 0.9832, fast_cold -1.0080 to -1.0138 step against 1.0139 to 1.0185), and Q was set in every counted cycle and stayed low in every empty one. The study fails a run whose last count is more than 10 % from the short form. tests/test_drift.py runs the bench once at tt from mid-swing with 12 counts and the V_GAIN of benches/spread_params.sp, which the short form calibrated to 1 mV at mid-swing. The last count there is -0.952 step and the empty cycle after it +0.005 step.
+
 ## Planted fault
 
 tests/faults/close_shorted_to_open.patch rewires the window generator's CLOSE path input (the gates of XMCAN and XMCAP) from SEG_CLOSE to SEG_OPEN, in the schematic and in the layout generator alike, so that LVS still matches. SEG_CLOSE keeps its strip and via stack as a load. Both paths then follow the same edge and WIN never opens, so the [[fault]] entry of signoff/ravic_sky130.toml must fail photon_open_inside with a figure near 0. Because the photons are timed from the ports and the characterised delays, the run still has a photon time and gives a number rather than a voided run. In `.ci/run` at commit 80d476d the faulted, extracted pixel gave open_inside between 1.0e-6 and 2.1e-6 at the 10-step setting and between -3.2e-5 and -2.2e-5 at the 1000-step setting over the three corners, so the fault is caught. tests/test_photon_bench.py runs the bench on the schematic with WIN tied low and sees figures within 0.1 of 0 as well.
@@ -232,6 +264,7 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
 | spread study, extracted pixel | not in signoff | about 78 a sample, and 756 for the short form's calibration | `python3 -m ravic.sizing.spread study --jobs 3 --samples 40` (3211 core-seconds for 41 runs) |
+| drift study, pixel_empty.sp, 30 counted and 20 empty cycles | not in signoff | 32 to 44 at slow_hot, 42 to 51 at fast_cold, and 656 and 799 for the short form's calibration | `python3 -m ravic.sizing.drift --corner slow_hot fast_cold --levels 11 --jobs 2` |
 | readout, extracted pixel | not in signoff | 1.8 a level | `python3 -m ravic.sizing.readout --corner slow_hot,tt,fast_cold --levels 11` (60 core-seconds for 33 runs) |
 
 The counter bench now costs about four times what it did on the counter alone (design review P6), because every cycle switches the gate logic's 35 transistors as well. `.ci/run` on a clean clone at commit 80d476d took 10574 core-seconds, 45 minutes on the wall, against 4276 core-seconds before the pixel.
