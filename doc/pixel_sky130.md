@@ -36,6 +36,16 @@ The figures below are the specification's rows as signoff measured them on the e
 | gain_fine_stretch | at least 10000 (stretch) | 3162 | 1414 | 6103 | missed (stretch) |
 | gate_fwhm, skew, skew_mc_stretch, step_neighbours | | | | | not measured: the row and the V_GAIN network are not built |
 
+Beyond the rows, the studies below give these figures on the same extracted pixel. Each section names its run.
+
+| Study | Figure | Criterion | Result |
+|---|---|---|---|
+| Readout by charge, 11 levels over the swing (Readout) | largest deviation of the read charge from a line, slow_hot / tt / fast_cold | 0.5 fine step | 0.195 / 0.133 / 0.151 step |
+| Empty cycles after counting, 11 levels, 1000 steps (Empty cycles through the swing) | largest movement of INT in one cycle, slow_hot / fast_cold | 0.1 step (design review O1) | +0.076 / -0.0015 step |
+| Step spread, 40 samples at tt (Spread of the step) | sigma/mean at 10 / 100 / 1000 steps | 5 % (stretch at 100 and 1000) | 4.2 % / 18.6 % / 26.1 % |
+| Sampler's pass-fail edges (Sampler window) | distance from WIN's edges at each corner, 20 seeds at slow_hot | 60 ps | met at every corner; 4 of 20 seeds at slow_hot beyond, one never set |
+| Guard rings (Layout) | analog transistors in a closed ring on their rail, within 1.5 um on two opposite sides | `make check-guard` | 18 of 18 |
+
 ## Ports
 
 | Port | Direction | Function |
