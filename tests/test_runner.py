@@ -1,3 +1,6 @@
+import resource
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from ravic.sizing import runner
@@ -56,3 +59,33 @@ def test_inverter_runs_at_every_corner(tmp_path):
         result = runner.run(deck, corner, tmp_path / name)
         assert result["ystart"] == pytest.approx(corner.vdd, abs=1e-3)
         assert abs(result["yend"]) < 1e-3
+
+
+SLOW_DECK = (
+    "* inverter chain run long enough to take a measurable time\n"
+    "Vdd vdd 0 {vdd}\n"
+    "Va a 0 pulse(0 {vdd} 0 50p 50p 0.5n 1n)\n"
+    "XMN y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    "XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+    ".control\ntran 1p 300n\nlet yend = v(y)[length(v(y))-1]\nprint yend\n.endc\n.end\n"
+)
+
+
+def test_seconds_are_each_runs_own(tmp_path):
+    corner = runner.corners()["tt"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    alone = runner.run(SLOW_DECK, corner, tmp_path / "alone")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    assert alone.seconds > 0.05
+    assert alone.seconds == pytest.approx(measured, rel=0.05, abs=0.02)
+
+    # two at once in threads: each counts its own ngspice, and together they make the whole
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pair = list(pool.map(lambda name: runner.run(SLOW_DECK, corner, tmp_path / name), ("first", "second")))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    assert sum(result.seconds for result in pair) == pytest.approx(measured, rel=0.05, abs=0.02)
+    for result in pair:
+        assert result.seconds < 1.5 * alone.seconds + 0.05

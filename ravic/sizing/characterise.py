@@ -7,7 +7,6 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -184,12 +183,9 @@ def holds_pixel(netlist):
 
 
 def timed_run(deck, corner, folder, netlists=(SCHEMATIC,)):
-    """runner.run, returning the result and the user plus system seconds that ngspice took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """runner.run, returning the result and the user plus system seconds that its ngspice took."""
     result = runner.run(deck, corner, folder, netlists=netlists)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    return result, seconds
+    return result, result.seconds
 
 
 # short form

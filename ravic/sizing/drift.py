@@ -398,8 +398,7 @@ def study(args, command):
     swing = characterise.bench_params()["swing"]
     step = swing / SETTING
 
-    # Worker processes rather than threads, because timed_run takes its core-seconds from
-    # the children of the calling process, which would count the other job's ngspice as well.
+    # one worker process per job
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         calibrations = dict(zip(args.corner, pool.map(
             _calibrate, [(corners[name], BUILD / f"short_{name}", netlist, not args.fresh) for name in args.corner])))

@@ -32,6 +32,7 @@ class Result:
     folder: Path
     output: str
     figures: dict = field(default_factory=dict)
+    seconds: float = 0.0  # user plus system time of this run's ngspice alone
 
     def __getitem__(self, name):
         if name not in self.figures:
@@ -111,16 +112,20 @@ def run(deck, corner, folder, netlists=(), kit="sky130", seed=None):
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    output = process.stdout
-    (folder / "run.log").write_text(output)
+
+    # The log is written by ngspice itself and the process reaped with wait4, so that the
+    # time is this run's alone, even while other threads of the caller run ngspice too.
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    output = (folder / "run.log").read_text(errors="replace")
     if process.returncode != 0:
         raise RunError(f"{folder}: ngspice exited {process.returncode}")
     for marker in ("Error", "error:", "Fatal"):
         bad = [line for line in output.splitlines() if marker in line and "checkvalid" not in line]
         if bad:
             raise RunError(f"{folder}: {bad[0].strip()}")
-    return Result(corner, folder, output, figures(output))
+    return Result(corner, folder, output, figures(output), seconds)
