@@ -88,7 +88,7 @@ def test_broken_waves_fail(name):
 # short form reference
 
 def test_reference_levels_and_step_between_them():
-    starts, steps = drift.reference_levels((CASES / "short_form.log").read_text())
+    starts, steps = drift.reference_levels((CASES / "short_form.txt").read_text())
     assert len(starts) == 11
     assert starts[3] == pytest.approx(1.3295)
     assert steps[3] == pytest.approx(1030e-6)
@@ -100,7 +100,7 @@ def test_reference_levels_and_step_between_them():
         calibration.step_at(1.70)
 
 
-@pytest.mark.parametrize("name", ["short_form_missing_level.log", "short_form_garbled.log"])
+@pytest.mark.parametrize("name", ["short_form_missing_level.txt", "short_form_garbled.txt"])
 def test_broken_short_form_fails(name):
     with pytest.raises(drift.DriftError):
         drift.reference_levels((CASES / name).read_text())
@@ -138,7 +138,9 @@ def test_counted_cycle_is_one_step():
     """Twelve photons from mid-swing at tt with the spread bench's V_GAIN, which the short form
     calibrated there to 1 mV on the extracted pixel. The last count is within 10 % of one step
     (about 5 % short of the settled step, as CASN still rises), and the empty cycle after it is quiet."""
+    extracted = characterise.extract("gated_counter_pixel")
     netlist, gains = spread.read_params()
+    assert netlist.resolve() == extracted.resolve()
     corner = runner.corners()["tt"]
     params = characterise.bench_params()
     folder = runner.ROOT / "build" / "drift" / "tests" / os.environ.get("PYTEST_XDIST_WORKER", "main")
