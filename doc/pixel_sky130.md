@@ -12,7 +12,7 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 | Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
 | Devices | nfet_01v8 and pfet_01v8, 62 transistors (27 in the counter, 35 in the gate logic) |
 
-The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from `signoff run signoff/ravic_sky130.toml` on a clone at commit cb9c8cb (its spec/table.md and spec/values.csv). That layout is the one built at the commits since. inc_wiring did not run in that clone, because the clone had no installed `ravic` package for the bench's command, so its figure is from `.ci/run` at commit 9a1482b, the same layout. A figure of two values is at the 10-step and the 1000-step setting.
+The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 3995cb1 (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
 | Row | Limit | tt | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
