@@ -571,7 +571,14 @@ def largest_movement(levels):
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or len(levels) < 2 or not np.all(np.isfinite(levels)):
         raise CharacteriseError("need two or more finite levels")
-    moves = np.diff(levels)
+    return largest_change(np.diff(levels))
+
+
+def largest_change(moves):
+    """The signed change of largest size."""
+    moves = np.asarray(moves, dtype=float)
+    if moves.ndim != 1 or len(moves) == 0 or not np.all(np.isfinite(moves)):
+        raise CharacteriseError("no finite changes")
     return float(moves[int(np.argmax(np.abs(moves)))])
 
 

@@ -179,10 +179,10 @@ def movements(reads, counted, step):
 
 def largest(moves):
     """The signed movement of largest size."""
-    moves = np.asarray(moves, dtype=float)
-    if moves.ndim != 1 or len(moves) == 0 or not np.all(np.isfinite(moves)):
-        raise DriftError("no finite movements")
-    return float(moves[int(np.argmax(np.abs(moves)))])
+    try:
+        return characterise.largest_change(moves)
+    except characterise.CharacteriseError as error:
+        raise DriftError(str(error)) from None
 
 
 def within_limit(moves, limit=LIMIT):
