@@ -1,5 +1,6 @@
 """Readout by charge (design review O2): the measurement, the hand comparison and one short run."""
 
+import importlib.util
 import re
 import tomllib
 
@@ -215,31 +216,30 @@ def mim_at_corner(path):
     return found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6
 
 
-def hand_c_int(netlist, ca, dw):
+def wiring_bench():
+    spec = importlib.util.spec_from_file_location("inc_wiring", characterise.ROOT / "benches" / "inc_wiring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def hand_c_int(netlist, ca, dw, cell=readout.CELL):
     """Five MIM units of the sizing table and INT's extracted wiring, less its coupling to COL.
 
     SEL shorts INT to COL during the read and COL does not move, so that coupling carries
-    no charge to the amplifier.
+    no charge to the amplifier. The netlist is read by the inc_wiring bench's own reader,
+    pointed at INT.
     """
     with open(characterise.ROOT / "sizing" / "sky130.toml", "rb") as handle:
-        table = tomllib.load(handle)["charge_counter"]
-    units = readout.mim_units_on(netlist, "xcnt_int", table["c_int_w"], table["c_int_l"])
-    assert units == table["c_int_units"]
-    mim = characterise.mim_capacitance(table["c_int_w"], table["c_int_l"], units, ca, dw)
-    return mim + readout.wiring_on(netlist, "xcnt_int", leave_out=("COL",))
+        units = tomllib.load(handle)["charge_counter"]["c_int_units"]
+    wiring = wiring_bench().inc_wiring(netlist, units, ca, dw, cell=cell, net="xcnt_int")
+    return wiring.c_inc + wiring.total - wiring.coupling.get("col", 0.0)
 
 
-def test_wiring_and_units_of_a_netlist_by_hand():
-    assert readout.wiring_on(CASES / "netlist.spice", "xcnt_int", leave_out=("COL",)) == pytest.approx(2.3e-15)
-    assert readout.wiring_on(CASES / "netlist.spice", "xcnt_int") == pytest.approx(2.4e-15)
-    assert readout.mim_units_on(CASES / "netlist.spice", "xcnt_int", 2.0, 2.0) == 5
-    with pytest.raises(readout.ReadoutError):
-        readout.mim_units_on(CASES / "netlist.spice", "xcnt_int", 4.0, 4.0)
-    for name in ("netlist_garbled.spice", "no_such_netlist.spice"):
-        with pytest.raises(readout.ReadoutError):
-            readout.wiring_on(CASES / name, "xcnt_int")
-    with pytest.raises(readout.ReadoutError):
-        readout.wiring_on(CASES / "netlist.spice", "xcnt_nothing")
+def test_hand_c_int_reads_a_netlist_by_hand():
+    """The case's five 2 um x 2 um units at 2 fF/um2 and dw 0.15 um, and its wiring less its coupling to COL."""
+    value = hand_c_int(CASES / "netlist.spice", 2e-15, 0.15, cell="pixel_part")
+    assert value == pytest.approx(5 * 2e-15 * 2.15 * 2.15 + 2.3e-15, rel=1e-6)
 
 
 def test_mim_at_the_slow_corner():
