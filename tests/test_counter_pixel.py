@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from ravic.sizing import characterise as ch, runner
@@ -78,3 +80,24 @@ def test_pixel_netlists_refuse_a_missing_file(tmp_path):
 def test_extract_of_an_unknown_cell_fails():
     with pytest.raises(ch.CharacteriseError, match="nocell"):
         ch.extract("nocell")
+
+
+def test_fresh_netlist_is_kept_and_a_stale_one_made_again(tmp_path):
+    made, layout, schematic = (tmp_path / name for name in ("cell.spice", "cell.gds", "cell_schematic.spice"))
+    for path in (made, layout, schematic):
+        path.write_text("x")
+    os.utime(layout, (100, 100))
+    os.utime(schematic, (200, 200))
+    os.utime(made, (300, 300))
+    assert ch._fresh(made, [layout, schematic])
+    assert ch._fresh(made, [schematic, layout])
+
+    # one source newer than the netlist, in either order
+    os.utime(schematic, (400, 400))
+    assert not ch._fresh(made, [layout, schematic])
+    assert not ch._fresh(made, [schematic, layout])
+
+    # a missing netlist, a missing source or no sources at all
+    assert not ch._fresh(tmp_path / "none.spice", [layout])
+    assert not ch._fresh(made, [layout, tmp_path / "none.gds"])
+    assert not ch._fresh(made, [])

@@ -147,18 +147,31 @@ def pixel_bench(deck, netlist=None):
 
 
 def extract(cell, config="signoff/ravic_sky130.toml"):
-    """signoff's extracted netlist of one cell, made under a lock, since test workers may ask at once."""
+    """signoff's extracted netlist of one cell, made under a lock, since test workers may ask at once.
+
+    A netlist newer than the cell's layout and every schematic is kept. Extracting it again
+    would rewrite the file while another worker's ngspice or reader has it open.
+    """
     lock = ROOT / "build" / f".extract_{cell}.lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     with open(lock, "w") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
-        done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CharacteriseError(f"signoff extract {cell} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not _fresh(netlist, [ROOT / "build" / "sky130" / "gds" / f"{cell}.gds",
+                                *(ROOT / "build" / "sky130" / "spice").glob("*.spice")]):
+            done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+            if done.returncode != 0:
+                raise CharacteriseError(f"signoff extract {cell} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     if not netlist.is_file():
         raise CharacteriseError(f"signoff extract {cell} left no {netlist}")
     return netlist
+
+
+def _fresh(made, sources):
+    """Whether `made` exists and is newer than every one of `sources`, which must all exist."""
+    if not made.is_file() or not sources or not all(source.is_file() for source in sources):
+        return False
+    return all(source.stat().st_mtime < made.stat().st_mtime for source in sources)
 
 
 def read_generated(path, command):
