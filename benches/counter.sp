@@ -160,6 +160,8 @@ let r_step_uv = 0
 
 * frame start-up after the RST_INT cycles that set CASN
 let frame_largest = 24
+let dark_counts = 80
+let framed = 0
 let frame_counts = 0
 let frame_phase = 1.9e-9
 let frame_ns = 0
@@ -205,9 +207,15 @@ while done = 0
   * prime_cycles counted cycles that bring CASN to its counting level, and the
   * frame counts once a cycle from the read after RST_INT falls. The run stops
   * two counts past the bottom of the swing or at frame_largest counts, and
-  * counter_post.py cuts it where the steps have settled.
+  * counter_post.py cuts it where the steps have settled. The last frame is the
+  * 1000-step one again, with no photon in its priming cycles, and runs longer,
+  * since a pixel whose CASN is primed off its counting level settles slowly.
   if stage = 3
-    if set_ok[setting] = 1
+    let framed = setting
+    if setting = 4
+      let framed = 3
+    end
+    if set_ok[framed] = 1
       if setting = 1
         set name = 10
       end
@@ -217,10 +225,17 @@ while done = 0
       if setting = 3
         set name = 1000
       end
-      let vg = set_vg[setting]
-      let frame_counts = floor(swing/set_step[setting]) + 3
+      if setting = 4
+        set name = dark
+      end
+      let vg = set_vg[framed]
+      let frame_counts = floor(swing/set_step[framed]) + 3
       if frame_counts > frame_largest
         let frame_counts = frame_largest
+      end
+      if setting = 4
+        let frame_counts = dark_counts
+        alterparam dark = 1
       end
       let int_ic = supply
       let casn_ic = 0
@@ -234,6 +249,7 @@ while done = 0
       let t_stop = t_end + 0.1e-9
       tran 20p $&t_stop 0 20p
       alterparam prime = 0
+      alterparam dark = 0
 
       * meas keeps about seven digits, so INT is measured from int_ic
       let dint = v(xdut.xcnt.int) - int_ic
@@ -254,7 +270,7 @@ while done = 0
       destroy all
     end
     let setting = setting + 1
-    if setting = 4
+    if setting = 5
       let done = 1
     end
     continue

@@ -1,8 +1,9 @@
 * counter cycle: arm, gate, count, transfer; levels from build/<kit>/counter_params.sp
 
 * q_on = 0 gives empty cycles (no photon sampled); prime = 1 starts a frame with
-* prime_cycles cycles of RST_INT, which ends 1 ns into the first counted cycle
-.param v_gain={v_gain_lo} q_on=1 v_col={vdd - swing/2} prime=0
+* prime_cycles cycles of RST_INT, which ends 1 ns into the first counted cycle, and
+* dark = 1 leaves those priming cycles without a photon
+.param v_gain={v_gain_lo} q_on=1 v_col={vdd - swing/2} prime=0 dark=0
 .param t_cycle={(5 + tx_ns)*1n}
 
 Vvdd VDD 0 {vdd}

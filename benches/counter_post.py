@@ -12,6 +12,9 @@ import numpy as np
 RATIO = 0.4
 SETTINGS = ("lo", "10", "100", "1000", "hi")
 FRAMED = ("10", "100", "1000")
+# the 1000-step frame again, its priming cycles without a photon
+DARK = "dark"
+DARK_SETTING = "1000"
 LEVELS = 11
 
 # The short form resolves 10 uV, 1 % of a 1 mV step. A step must be several
@@ -100,7 +103,7 @@ def parse(text):
     levels = {name: {} for name in SETTINGS}
     corrections = {}
     headers = {}
-    counts = {name: {} for name in FRAMED}
+    counts = {name: {} for name in FRAMED + (DARK,)}
     for line in text.splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("counter_"):
@@ -136,7 +139,7 @@ def parse(text):
                 raise PostError(f"drift of level {int(index)} of setting {rest[0]} printed twice")
             corrections[(rest[0], int(index))] = correction_uv * 1e-6
         elif kind == "counter_frame":
-            if not rest or rest[0] not in FRAMED:
+            if not rest or rest[0] not in counts:
                 raise PostError(f"garbled line: {line!r}")
             v_gain, casn, phase_ns, total = _numbers(rest[1:], 4, line)
             if total != int(total) or total < 2 or phase_ns < 0:
@@ -145,7 +148,7 @@ def parse(text):
                 raise PostError(f"frame of setting {rest[0]} printed twice")
             headers[rest[0]] = (v_gain, casn, phase_ns * 1e-9, int(total))
         elif kind == "counter_count":
-            if not rest or rest[0] not in FRAMED:
+            if not rest or rest[0] not in counts:
                 raise PostError(f"garbled line: {line!r}")
             index, step_uv = _numbers(rest[1:], 2, line)
             if index != int(index) or index < 1:
@@ -173,8 +176,10 @@ def parse(text):
                 raise PostError(f"CASN had not settled at level {index} of setting {name}: "
                                 f"{level.correction * 1e6:.1f} uV of the step extrapolated")
     frames = {}
-    for name in FRAMED:
+    for name in FRAMED + (DARK,):
         if name not in headers:
+            if name == DARK and not counts[name]:
+                continue
             raise PostError(f"setting {name} has no frame start")
         v_gain, casn, phase, total = headers[name]
         if sorted(counts[name]) != list(range(1, total + 1)):
@@ -348,6 +353,16 @@ def figures(run):
     return found
 
 
+def dark_figures(run):
+    """INL of the frame primed without a photon, from its own start-up and the settled 1000-step levels."""
+    if DARK not in run.frames:
+        raise PostError("no frame primed without a photon")
+    steps = run.frames[DARK].steps
+    begun = start_up(run.levels[DARK_SETTING], steps, run.top, run.bottom)
+    return {"inl_dark_steps": inl(run.levels[DARK_SETTING], steps, run.top, run.bottom),
+            "startup_counts_dark": begun.counts, "startup_lost_dark": begun.lost}
+
+
 def calibration_only(text):
     """eq3 from the calibration lines alone, for a run whose staircases can't be used.
 
@@ -382,7 +397,8 @@ def main(argv=None):
         print(f"counter_post: {error}", file=sys.stderr)
         return 1
     try:
-        found = figures(parse(text))
+        run = parse(text)
+        found = figures(run)
     except PostError as error:
         print(f"counter_post: {log}: {error}", file=sys.stderr)
         try:
@@ -391,6 +407,12 @@ def main(argv=None):
             print(f"counter_post: {log}: no eq3 either: {second}", file=sys.stderr)
             return 1
         print(f"counter_post: {log}: only eq3 is printed", file=sys.stderr)
+    else:
+        # The dark frame's figures stand apart, so a frame that never settles leaves only its own row unmeasured.
+        try:
+            found |= dark_figures(run)
+        except PostError as error:
+            print(f"counter_post: {log}: no dark-primed figures: {error}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -19,4 +19,4 @@ Vclose SEG_CLOSE VSS pulse(0 {vdd} {close_rise - t_edge/2} {t_edge} {t_edge} {cl
 * SPAD reset closed 0.3-1.3 ns, while RST_INC is high; q_on = 0 sends no photon
 Xspad SPAD PHOTON SPAD_RESET VDD VSS spad
 Vspad_reset SPAD_RESET VSS pulse(0 1 0.3n 1p 1p 1n {t_cycle})
-Vphoton PHOTON VSS pulse(0 {q_on} {t_photon} 1p 1p 0.5n {t_cycle})
+Vphoton PHOTON VSS pulse(0 {q_on} {t_photon + dark*prime*prime_cycles*t_cycle} 1p 1p 0.5n {t_cycle})

@@ -1,4 +1,7 @@
+import functools
 import os
+
+import numpy as np
 
 import pytest
 
@@ -101,3 +104,52 @@ def test_fresh_netlist_is_kept_and_a_stale_one_made_again(tmp_path):
     assert not ch._fresh(tmp_path / "none.spice", [layout])
     assert not ch._fresh(made, [layout, tmp_path / "none.gds"])
     assert not ch._fresh(made, [])
+
+
+# a frame whose priming cycles see no photon
+
+PRIME_CYCLES = 16
+DARK_COUNTED = 2
+
+
+@functools.cache
+def dark_frame_waves():
+    text = "\n".join([
+        "* pixel frame primed without a photon",
+        ".include $ROOT/build/sky130/counter_params.sp",
+        ".include $ROOT/benches/pixel_cycle.sp",
+        ch.PIXEL_DUT,
+        ".ic v(xdut.xcnt.int)={vdd} v(xdut.xcnt.casn)=0 v(spad)=0",
+        ".options noinit",
+        ".control",
+        "set num_threads=1",
+        "alterparam prime = 1",
+        "alterparam dark = 1",
+        "reset",
+        f"tran 20p {(PRIME_CYCLES + DARK_COUNTED) * 10}n 0 20p",
+        "wrdata waves.txt v(spad) v(xdut.q) v(rst_int)",
+        ".endc",
+        ".end",
+    ]).replace("$ROOT", str(ch.ROOT)) + "\n"
+    folder = FOLDER / "dark_frame"
+    result = runner.run(text, runner.corners()["tt"], folder, netlists=ch.pixel_netlists(ch.PIXEL_SCHEMATIC))
+    time, (spad, q, rst_int) = ch.read_table(folder / "waves.txt", 3)
+    if ch.bench_params()["prime_cycles"] != PRIME_CYCLES:
+        raise AssertionError("the bench primes for another number of cycles")
+    return result.corner.vdd, time, spad, q, rst_int
+
+
+def rises(time, wave, level, start, stop):
+    inside = (time >= start) & (time < stop)
+    above = wave[inside] > level
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+def test_dark_frame_fires_the_spad_only_after_priming():
+    vdd, time, spad, q, rst_int = dark_frame_waves()
+    frame = PRIME_CYCLES * 10e-9
+    assert np.max(rst_int[time < frame]) > 0.9 * vdd
+    assert np.max(rst_int[time > frame + 1.5e-9]) < 0.1 * vdd
+    assert np.max(spad[time < frame]) < 0.1 * vdd
+    assert rises(time, spad, vdd / 2, frame, frame + DARK_COUNTED * 10e-9) == DARK_COUNTED
+

@@ -141,6 +141,87 @@ def test_frame_past_the_bottom_is_the_whole_staircase(tmp_path):
     assert found["startup_lost_10"] == pytest.approx(0.498, abs=1e-6)
 
 
+# The 1000-step frame primed without a photon, joined to the settled 1000-step levels as a lit
+# frame is; its steps repeat those of the lit cases above, so the hand values are the same.
+
+def dark_post(tmp_path, steps_uv, case="constant", header=True):
+    lines = [f"counter_frame dark 0.35 0 1.9 {len(steps_uv)}"] if header else []
+    lines += [f"counter_count dark {index} {step}" for index, step in enumerate(steps_uv, 1)]
+    (tmp_path / "run.log").write_text((CASES / f"{case}.txt").read_text() + "\n".join(lines) + "\n")
+    return run_post(tmp_path, None)
+
+
+def dark_figures(tmp_path, steps_uv):
+    done = dark_post(tmp_path, steps_uv)
+    assert done.returncode == 0, done.stderr
+    return runner.figures(done.stdout)
+
+
+def test_dark_startup_known_by_hand(tmp_path):
+    # all of count 1 and half of count 2 lost
+    found = dark_figures(tmp_path, [0, 500, 1000, 1000, 1000, 1000])
+    assert found["startup_counts_dark"] == 2
+    assert found["startup_lost_dark"] == pytest.approx(1.5, abs=1e-9)
+    assert found["inl_dark_steps"] == pytest.approx(3001999 / 2011998, abs=1e-5)
+    assert found["inl_1000"] == pytest.approx(0, abs=1e-6)
+    assert found["inl_steps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dark_inl_just_past_two_steps(tmp_path):
+    # counts 1 and 2 and 15 uV of count 3 lost
+    found = dark_figures(tmp_path, [0, 0, 985, 1000, 1000, 1000])
+    assert found["startup_counts_dark"] == 3
+    assert found["inl_dark_steps"] == pytest.approx(2.002917, abs=1e-5)
+    assert found["inl_dark_steps"] > 2
+
+
+def test_dark_inl_just_under_two_steps(tmp_path):
+    # counts 1 and 2 lost
+    found = dark_figures(tmp_path, [0, 0, 1000, 1000, 1000, 1000])
+    assert found["inl_dark_steps"] == pytest.approx(1.988095, abs=1e-5)
+    assert found["inl_dark_steps"] < 2
+
+
+def test_dark_frame_on_the_1000_step_levels(tmp_path):
+    # the 100-step frame's steps would never settle against 1 mV levels
+    found = dark_figures(tmp_path, [0, 500] + [1000] * 4)
+    assert "inl_dark_steps" in found
+    done = dark_post(tmp_path, [0, 5000] + [10000] * 4)
+    assert "inl_dark_steps" not in runner.figures(done.stdout)
+
+
+@pytest.mark.parametrize("steps_uv", [[0, 500] + [1020] * 4, [0, 0, 0, 0, 0, 0]])
+def test_dark_frame_that_never_settles_leaves_only_its_row(tmp_path, steps_uv):
+    done = dark_post(tmp_path, steps_uv)
+    found = runner.figures(done.stdout)
+    assert done.returncode == 0
+    assert not {"inl_dark_steps", "startup_counts_dark", "startup_lost_dark"} & set(found)
+    assert found["inl_steps"] == pytest.approx(0, abs=1e-6)
+    assert "no dark-primed figures" in done.stderr
+
+
+def test_run_without_a_dark_frame_leaves_its_row_unmeasured(tmp_path):
+    done = run_post(tmp_path, "constant")
+    assert done.returncode == 0
+    assert "inl_dark_steps" not in runner.figures(done.stdout)
+    assert "no frame primed without a photon" in done.stderr
+
+
+@pytest.mark.parametrize("steps_uv, header", [(["0", "x", "1000"], True), (["0", "500", "1000"], False)])
+def test_garbled_dark_frame_fails_without_figures(tmp_path, steps_uv, header):
+    done = dark_post(tmp_path, steps_uv, header=header)
+    assert set(runner.figures(done.stdout)) <= {"eq3_error_pct"}
+    assert "counter_post:" in done.stderr
+
+
+def test_dark_frame_missing_a_count_fails_without_figures(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "constant.txt").read_text()
+                                      + "counter_frame dark 0.35 0 1.9 3\ncounter_count dark 1 0\ncounter_count dark 3 1000\n")
+    done = run_post(tmp_path, None)
+    assert set(runner.figures(done.stdout)) <= {"eq3_error_pct"}
+    assert "should hold counts 1 to 3" in done.stderr
+
+
 def settled_levels(step=1e-3, top=1.62):
     return {index: post.Level(0.35, top - index * 0.1, step, 0.5, 0.3, 1.0) for index in range(11)}
 

@@ -141,7 +141,7 @@ CASN no longer carries charge between counts: a count after a long idle is worth
 
 Since the counter bench drives the whole pixel, the characterisation runs its counter-alone form, in which the counter takes the pixel's place and the bench drives Q (`counter_alone` in ravic/sizing/characterise.py); tests/test_counter_pixel.py checks that eight counts in both forms agree within 0.1 %. Every run uses the cycle of benches/counter_stimulus.sp and the V_GAIN values that the short form calibrates at the same corner, on the schematic, through ravic/sizing/runner.py with one ngspice thread. ravic/sizing/characterise.py reads INT at the read moment (1.9 ns into the cycle after a count) and takes the end of a transfer 9.45 ns into its cycle. The transfer and empty-cycle decks start CASN from VSS and count through the priming cycles while SEL holds INT at the wanted level from the column, so that a run starts where a frame would have left CASN. The figures below are from `python3 -m pytest -q -n 3 -rxX tests/test_counter_long.py tests/test_counter_eq3_hand.py tests/test_counter_headroom.py` (77 passed, 4 listed misses) and tests/test_counter_empty.py and tests/test_counter_history.py, all at the final bias.
 
-**Short form.** benches/counter.sp calibrates V_GAIN for 10, 30, 100 and 1000 steps, measures the step at eleven levels of INT at five settings, and counts a frame from RST_INT at the 10-, 100- and 1000-step settings. Each fine setting's middle level first counts 20 to 60 times from a low CASN (C8), and its calibration trials count 20 times. counter_post.py joins the frame's counts to the settled levels where two counts in a row agree within 10 uV and takes the INL over that staircase. A level's extrapolated settling may be 5 % of its step, at least 50 uV. The steps at the highest V_GAIN are counted one resolution (10 uV) larger, so steps_fine is a lower bound where that step comes near the resolution (fast_cold). If the staircases can't be used, the post prints eq3 alone from the calibration, so a wrong C_INT still shows, and every other row fails as not measured.
+**Short form.** benches/counter.sp calibrates V_GAIN for 10, 30, 100 and 1000 steps, measures the step at eleven levels of INT at five settings, and counts a frame from RST_INT at the 10-, 100- and 1000-step settings. It counts the 1000-step frame once more with no photon in its priming cycles, for 80 counts, and counter_post.py joins it to the same settled levels for inl_dark_steps (row inl_dark_priming). Each fine setting's middle level first counts 20 to 60 times from a low CASN (C8), and its calibration trials count 20 times. counter_post.py joins the frame's counts to the settled levels where two counts in a row agree within 10 uV and takes the INL over that staircase. A level's extrapolated settling may be 5 % of its step, at least 50 uV. The steps at the highest V_GAIN are counted one resolution (10 uV) larger, so steps_fine is a lower bound where that step comes near the resolution (fast_cold). If the staircases can't be used, the post prints eq3 alone from the calibration, so a wrong C_INT still shows, and every other row fails as not measured.
 
 **Long form against short form.** benches/counter_long.sp counts a real frame (16 priming cycles, INT from VDD, CASN from VSS) once a cycle until INT is 12 steps below the bottom of the swing, at the 1000-step setting at tt and fast_cold. Its step at each of the short form's levels must match within 10 uV, its INL within 0.5 steps and its steps to full swing within 1 %. All pass. The short form at tolerances ten times tighter with a 5 ps cap moves the steps by less than 10 uV (pass). The deck cut down to the one staircase differs from the full bench by 5.34 uV at level 10, against its bar of 1 uV, and is a listed miss.
 
