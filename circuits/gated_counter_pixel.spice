@@ -45,5 +45,10 @@ XMQP2 Q RST_INC QM VDD {pfet} w={wp_latch} l={l_gate}
 XMKN QB Q VSS VSS {nfet} w={wn_gate} l={l_keep}
 XMKP QB Q VDD VDD {pfet} w={wn_gate} l={l_keep}
 
+* While RST_INT primes a frame, CNT sets the latch in every cycle, so that Q rises and
+* falls as in a counted cycle and its kicks on CASN are part of every priming count
+XMPSC QB CNT PS VSS {nfet} w={wn_gate} l={l_gate}
+XMPSR PS RST_INT VSS VSS {nfet} w={wn_gate} l={l_gate}
+
 Xcnt RST_INC Q CNT TX RST_INT V_GAIN CAS SEL COL VDD VSS charge_counter
 .ends

@@ -151,7 +151,7 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
 Findings from the pixel's characterisation
 ------------------------------------------
 
-The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, and P7 from the guard ring fault.
+The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, P7 from the guard ring fault and P8 from a frame primed in the dark.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,11 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - medium
      - The own guard ring check, `make check-guard` (ravic/checks/guard.py), run by `make`, by `.ci/run` and by the guard_ring_deleted [[fault]]. Its rule is in doc/pixel_sky130.md.
      - tests/test_guard_check.py (cases in tests/cases/guard/cases.toml); the guard_ring_deleted [[fault]] of signoff/ravic_sky130.toml.
+   * - P8
+     - A frame primed without photons lost its first counts: Q never rose while priming, so CASN missed Q's kicks (P4). INL 15.8 steps at tt.
+     - high
+     - RST_INT sets the sampler during CNT, so Q pulses in every priming cycle.
+     - Row inl_dark_priming; tests/test_counter_pixel.py.
 
 Second review: the plan after the counter was built
 ---------------------------------------------------

@@ -153,3 +153,13 @@ def test_dark_frame_fires_the_spad_only_after_priming():
     assert np.max(spad[time < frame]) < 0.1 * vdd
     assert rises(time, spad, vdd / 2, frame, frame + DARK_COUNTED * 10e-9) == DARK_COUNTED
 
+
+def test_dark_priming_cycles_set_the_sampler():
+    # Q must rise and fall in every priming cycle, photon or not, so that its kicks on CASN are
+    # part of the priming counts as they are of every later one
+    vdd, time, spad, q, rst_int = dark_frame_waves()
+    frame = PRIME_CYCLES * 10e-9
+    assert rises(time, q, vdd / 2, 0, frame) == PRIME_CYCLES
+    for cycle in range(1, PRIME_CYCLES + DARK_COUNTED):
+        assert np.interp(cycle * 10e-9 + 1.9e-9, time, q) < 0.1 * vdd, cycle
+    assert rises(time, q, vdd / 2, frame, frame + DARK_COUNTED * 10e-9) == DARK_COUNTED

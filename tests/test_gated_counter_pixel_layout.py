@@ -170,7 +170,7 @@ def test_close_wiring_mirrors_the_open_wiring(pixel, close, open_):
     assert mirrored == pixel.mirrored[open_]
 
 
-@pytest.mark.parametrize("net", ["WIN", "P", "QB", "SM", "OD", "CD"])
+@pytest.mark.parametrize("net", ["WIN", "P", "QB", "SM", "PS", "OD", "CD"])
 def test_window_and_sampler_nets_stay_in_the_gate_logic(pixel, net):
     nodes = pixel.routes.get(net, (set(), []))[0] | pixel.fixed.get(net, (set(), []))[0]
     nodes |= {node for pin in pixel.pins[net] for node in pin}
@@ -179,7 +179,7 @@ def test_window_and_sampler_nets_stay_in_the_gate_logic(pixel, net):
 
 
 GATE_LOGIC = ("SEG_OPEN", "SEG_CLOSE", "SPAD", "OB", "OD", "CB", "CD", "WIN", "WB", "WD", "SB", "D1", "D2", "D3", "P", "PM",
-              "SM", "QB", "QM", "Q")
+              "SM", "QB", "QM", "Q", "PS", "CNT", "RST_INT")
 
 
 def own_wiring(pixel, net):

@@ -53,6 +53,8 @@ P_INNER = [
 ]
 N_OUTER = [
     ([("XMCAN", "wn_in", "l_gate", "SEG_CLOSE"), ("XMOAN", "wn_in", "l_gate", "SEG_OPEN")], ["CB", "VSS", "OB"], None),
+    ([("XMPSC", "wn_gate", "l_gate", "CNT"), ("XMPSR", "wn_gate", "l_gate", "RST_INT")], ["QB", "PS", "VSS"],
+     ("XMKN", "sources", "QB")),
 ]
 P_OUTER = [
     ([("XMCAP", "wp_in", "l_gate", "SEG_CLOSE"), ("XMOAP", "wp_in", "l_gate", "SEG_OPEN")], ["CB", "VDD", "OB"], None),

@@ -17,7 +17,7 @@ C_INC and C_INT are 2 and 5 units of one cap_mim_m3_1 array in the pattern TCT /
 | Port | Direction | Function |
 |---|---|---|
 | RST_INC | in | precharges INC to VDD, every cycle |
-| Q | in | the photon sampler's output, high from the photon to the next RST_INC |
+| Q | in | the photon sampler's output, high from the photon to the next RST_INC, and in the pixel from CNT to the next RST_INC in every priming cycle |
 | CNT | in | count pulse, pulls INC to V_GAIN where QX is high |
 | TX | in | transfer pulse at V_TX, passed to M_TX's gate where QX is high |
 | RST_INT | in | resets INT to VDD; while it is high every cycle counts (QX = Q or RST_INT) |
@@ -40,7 +40,7 @@ The bias levels are V_TX = 0.915 V and V_CAS = 1.07 V (sizing/sky130.toml, [coun
 | Transfer | TX at V_TX | 4.9 to 9.9 ns |
 | Cascode on | CAS at V_CAS, falling 0.35 ns before TX | 5.05 to 9.55 ns |
 
-A frame starts with RST_INT high for prime_cycles cycles (16 in the benches). RST_INT holds INT at VDD through its PMOS and forces QX high, so each of those cycles is a counted transfer that moves CASN to the level it holds while counting. RST_INT falls 1 ns into the first cycle of the frame. The reset PMOS then couples INT up by about 60 mV at tt, so the frame starts a little above VDD.
+A frame starts with RST_INT high for prime_cycles cycles (16 in the benches). RST_INT holds INT at VDD through its PMOS and forces QX high, so each of those cycles is a counted transfer that moves CASN to the level it holds while counting. In the pixel RST_INT also sets the photon sampler while CNT is high, so Q rises and falls in every priming cycle whether or not a photon came. The counter's own Q wire kicks the held CASN by about 150 mV on each edge of Q (doc/pixel_sky130.md, Layout), and those kicks are part of every step, the priming counts' included. The priming therefore brings CASN to its counting level in every pixel, lit or dark. RST_INT falls 1 ns into the first cycle of the frame. The reset PMOS then couples INT up by about 60 mV at tt, so the frame starts a little above VDD.
 
 SEL reads INT 1.9 ns into the cycle after a transfer. CAS has fallen by then, so INT is cut off from the cascode, and INC has been precharged to VDD in every pixel whether it counted or not. INC's wiring to INT (0.22 fF in the extracted layout) therefore couples the same charge into every reading. The benches take INT at this phase for the step, the staircase, the INL and the history cases.
 

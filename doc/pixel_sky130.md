@@ -10,7 +10,7 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 | Cell | 23.52 um x 23.61 um (555.3 um2), one flat cell |
 | Full swing of INT | 1.0 V, from VDD down |
 | Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
-| Devices | nfet_01v8 and pfet_01v8, 62 transistors (27 in the counter, 35 in the gate logic) |
+| Devices | nfet_01v8 and pfet_01v8, 64 transistors (27 in the counter, 37 in the gate logic) |
 
 The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 3995cb1 (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
@@ -55,7 +55,7 @@ Beyond the rows, the studies below give these figures on the same extracted pixe
 | RST_INC | in | precharges INC and resets the sampler, every cycle |
 | CNT | in | count pulse |
 | TX | in | transfer pulse at V_TX |
-| RST_INT | in | resets INT to VDD at the start of a frame; the frame's first 16 cycles count with it high |
+| RST_INT | in | resets INT to VDD at the start of a frame; the frame's first 16 cycles count with it high, and it sets the sampler during CNT in each of them |
 | V_GAIN | bias | level a counted photon pulls INC to |
 | CAS | in | cascode pulse at V_CAS (replaces the DC bias V_CAS of the plan) |
 | SEL | in | row select, joins INT to COL |
@@ -76,13 +76,15 @@ Because WIN is OPEN and not CLOSE, the order of the return matters. If SEG_CLOSE
 
 A flip-flop of the kit needs more set-up at slow_hot than the photon rows allow, so the sampler is a pulse-set latch. The SPAD's rising edge makes a short pulse P = SPAD and not SPAD three inverters later (SB, D1 to D3 and a NOR). P and WD, the window delayed by two inverters, drive a stack of two NMOS that pulls QB low, and Q = NOR(QB, RST_INC) with a weak inverter of Q keeping QB. A photon counts if P overlaps WD by enough to flip the latch. A photon before the window leaves its pulse behind it, so the SPAD output that is still high when the window opens does nothing. Q holds until RST_INC.
 
+While RST_INT primes a frame, two NMOS in series, gated by RST_INT and CNT, also pull QB low, so Q rises with CNT in every priming cycle and falls at the next RST_INC, as in a counted cycle, whether or not a photon came. Q's kicks on CASN (Layout) are then part of every priming count as of every later one, and the priming brings CASN to its counting level in every pixel. RST_INT falls 1 ns into the frame's first cycle, before its CNT, so the pull-down sets nothing once the frame counts photons.
+
 The delay WIN to WD is the matched delay. It is set so that the sampler's decision falls on WIN's 50 % points: a longer WIN to WD delay moves both pass-fail edges later, a wider pulse moves the opening edge earlier, and a stronger set stack widens the pass window at both ends.
 
 ## Layout
 
-The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter sits at the bottom exactly as it is drawn alone, MIM array and wiring included. The gate logic lies in two guarded bands above it, its PMOS in an n+ ring on VDD that shares the counter's top rail and its NMOS in a p+ ring on VSS whose top side is the cell's top rail. The sampler's chains sit in the inner rows next to the latch, each PMOS under its NMOS, and the outer rows hold the OPEN and CLOSE input pairs, one chain each, with the CLOSE path's wiring the mirror of the OPEN path's about their shared supply column. The two segment lines cross the cell on met4 strips 1 um wide above the gate logic, where there is no MIM and no other met4 of the pixel.
+The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter sits at the bottom exactly as it is drawn alone, MIM array and wiring included. The gate logic lies in two guarded bands above it, its PMOS in an n+ ring on VDD that shares the counter's top rail and its NMOS in a p+ ring on VSS whose top side is the cell's top rail. The sampler's chains sit in the inner rows next to the latch, each PMOS under its NMOS, and the outer rows hold the OPEN and CLOSE input pairs, one chain each, with the CLOSE path's wiring the mirror of the OPEN path's about their shared supply column. The outer NMOS row also holds the priming pull-down above the latch, and CNT and RST_INT reach it from the counter on met2 through the PMOS band. The two segment lines cross the cell on met4 strips 1 um wide above the gate logic, where there is no MIM and no other met4 of the pixel.
 
-The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, so they are part of the step, and the counter rows are measured on the extracted pixel.
+The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, the priming cycles included, so they are part of every step. The counter rows are measured on the extracted pixel, and row inl_dark_priming holds a frame whose priming cycles see no photon to the inl row's limit.
 
 The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` at commit ac4aa04 (the final layout), and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the same netlist with its wiring capacitors taken out, at tt.
 
