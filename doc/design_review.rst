@@ -168,7 +168,7 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - The sampler's chains sit beside the latch, each PMOS under its NMOS, the pulse chain and set stack are wider and the matched delay is 0.48 um long. On the extracted pixel the pass-fail edges lie within 25 ps of WIN's at every corner.
      - `python3 -m ravic.sizing.photon window` at each corner; the photon rows in `signoff run`.
    * - P2
-     - Under mismatch at slow_hot the latch is marginal. Over 20 seeds four pass-fail edges lie beyond 60 ps (-78.8 ps and -63.0 ps at the closing edge, +61.8 ps at the opening edge) and one seed never sets Q within 150 ps of the opening edge.
+     - Under mismatch at slow_hot the latch is marginal. Over 20 seeds three pass-fail edges lie beyond 60 ps (-65.9, -78.2 and -88.8 ps at the closing edge) and one seed never sets Q within 150 ps of the opening edge.
      - high
      - None yet. A stronger set stack with a weaker keeper moved tt's closing edge to +45 ps. Candidates are a sense-amplifier sampler, whose decision depends on one matched pair, and wider devices in the pulse and stack.
      - `python3 -m ravic.sizing.photon window --corner slow_hot --seed N` for N = 1 to 20 (doc/pixel_sky130.md). The photon rows' 20 samples run at tt only.

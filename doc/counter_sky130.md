@@ -90,18 +90,23 @@ A negative startup_lost means that the frame's first counts took a little more t
 
 ### In the pixel
 
-The counter bench now drives the whole pixel (doc/pixel_sky130.md), so signoff judges the counter rows on the extracted pixel, where photons set Q through the SPAD model and the sampler and the pixel's own wiring is included. The tt figures are from the short form that `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` runs, and those at slow_hot and fast_cold from `signoff sim signoff/ravic_sky130.toml counter --corner slow_hot,fast_cold`.
+The counter bench now drives the whole pixel (doc/pixel_sky130.md), so signoff judges the counter rows on the extracted pixel, where photons set Q through the SPAD model and the sampler and the pixel's own wiring is included. The figures are from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 887665f, read with `python3 benches/counter_post.py` from its run folders.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| inl_1000 (steps) | 0.416 | 1.354 | 0.571 | 2 |
-| steps_coarse | 8.79 | 9.90 | 8.20 | at most 10 |
-| steps_fine | 3162 | 1414 | 6103 | at least 1000 |
-| eq3_error_pct | +7.35 | -2.92 | +13.43 | -20 to +20 |
-| headroom_mtx / headroom_cas, 10-step (U_T) | 5.41 / 19.10 | 4.42 / 9.21 | 6.57 / 33.76 | 4 at slow_hot |
-| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.30 / 12.73 | 4.16 / 2.81 | 6.61 / 26.64 | 4 at slow_hot |
+| V_GAIN of the 10 / 1000-step setting (V) | 0.0372 / 0.3699 | 0.0079 / 0.3965 | 0.0522 / 0.3566 | |
+| inl_1000 (steps) | 0.409 | 1.340 | 0.549 | 2 |
+| inl_dark_steps, no photon while priming (steps) | 0.409 | 1.340 | 0.547 | 2 |
+| startup_lost_1000 / startup_lost_dark (steps), counts | -0.205 / -0.205, 8 | -0.830 / -0.828, 14 | -0.234 / -0.232, 8 | |
+| steps_coarse | 8.56 | 9.68 | 7.97 | at most 10 |
+| steps_fine | 2573 | 1239 | 5048 | at least 1000 |
+| eq3_error_pct | +7.08 | -3.16 | +13.12 | -20 to +20 |
+| headroom_mtx / headroom_cas, 10-step (U_T) | 5.41 / 19.11 | 4.42 / 9.20 | 6.57 / 33.76 | 4 at slow_hot |
+| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.30 / 12.73 | 4.16 / 2.82 | 6.61 / 26.64 | 4 at slow_hot |
 
-The coarse end at slow_hot is 1 % under its 10 steps, as on the counter alone.
+A frame whose priming cycles see no photon counts like a lit one, to 0.002 steps of INL, because the sampler is set in every priming cycle. On the pixel the steps at the ends of the range are larger than on the counter alone (steps_coarse 8.56 against 8.79 at tt, steps_fine 2573 against 3139), because CNT's wire into the gate logic couples into PD and lowers INC at the end of each count (doc/pixel_sky130.md, Layout). In a run of twelve counts of a primed frame on the extracted pixel at tt, V_GAIN at 0 V and at 0.405 V, the steps were 3.0 % and 18 % larger than on the layout before the priming pull-down, and with CNT's couplings to PD, INC and V_GAIN (0.18 fF in all) taken out of the netlist they came within 0.4 % and 1.2 % of it.
+
+The coarse end at slow_hot is 3 % under its 10 steps.
 
 The bias point comes from `python3 -m ravic.sizing.counter --extracted --dry-run`, which runs the short form at slow_hot on a grid of V_TX and V_CAS and ranks the points by their smallest margin to headroom_mtx, headroom_cas, inl and gain_coarse. It ranked V_TX = 0.92 V, V_CAS = 1.08 V first (smallest margin +2.9 %, with the INL at 1.94 steps) and V_TX = 0.915 V, V_CAS = 1.07 V fourth (+1.2 %, the coarse end at 9.88 steps, the INL at 1.77 steps). We took the fourth. Both coarse figures come out the same in every run of the same layout, while the INL moved between 1.94 and 1.98 steps at the first point with the bench's calibration path, so the wider INL margin is the safer one. The margins are thin either way: at slow_hot the coarse end is 1.2 % under its 10 steps and M_TX's fine headroom 3.8 % over its 4 U_T.
 

@@ -12,31 +12,34 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 | Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
 | Devices | nfet_01v8 and pfet_01v8, 64 transistors (27 in the counter, 37 in the gate logic) |
 
-The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 3995cb1 (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
+The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 887665f (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
 | Row | Limit | tt | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| inl | at most 2 steps | 0.42 | 1.35 | 0.57 | met |
-| gain_coarse (steps to full swing, lowest V_GAIN) | at most 10 | 8.79 | 9.90 | 8.20 | met |
-| gain_fine (steps to full swing, highest V_GAIN) | at least 1000 | 3162 | 1414 | 6103 | met |
-| eq3 (differential form) | -20 % to 20 % | +7.35 % | -2.92 % | +13.43 % | met |
-| headroom_mtx / headroom_cas, 10 steps | at least 4 U_T | | 4.42 / 9.21 | | met |
+| inl | at most 2 steps | 0.41 | 1.34 | 0.55 | met |
+| inl_dark_priming (1000 steps, no photon while priming) | at most 2 steps | 0.41 | 1.34 | 0.55 | met |
+| gain_coarse (steps to full swing, lowest V_GAIN) | at most 10 | 8.56 | 9.68 | 7.97 | met |
+| gain_fine (steps to full swing, highest V_GAIN) | at least 1000 | 2573 | 1239 | 5048 | met |
+| eq3 (differential form) | -20 % to 20 % | +7.08 % | -3.16 % | +13.12 % | met |
+| headroom_mtx / headroom_cas, 10 steps | at least 4 U_T | | 4.42 / 9.20 | | met |
 | headroom_mtx_fine, 1000 steps | at least 4 U_T | | 4.16 | | met |
-| headroom_cas_fine, 1000 steps | at least 4 U_T | | 2.81 | | missed, out of reach (three attempts in doc/attempts) |
-| photon_open_inside | 0.9 to 1.1 | 1.0002 / 1.0066 | 1.0004 / 1.0061 | 1.0001 / 1.0054 | met |
-| photon_close_inside | 0.9 to 1.1 | 1.0002 / 1.0066 | 1.0003 / 0.9913 | 1.0001 / 1.0054 | met |
-| photon_open_outside | -0.1 to 0.1 | 1.1e-6 / -1.4e-4 | 4.7e-6 / -8.0e-5 | 1.9e-6 / -1.0e-4 | met |
-| photon_close_outside | -0.1 to 0.1 | 1.1e-6 / -1.4e-4 | 4.7e-6 / -8.0e-5 | 1.9e-6 / -1.0e-4 | met |
-| photon rows, 20 mismatch samples at tt | as above | inside 1.0001 to 1.0127, outside -2.1e-4 to 1.3e-6 | | | met |
+| headroom_cas_fine, 1000 steps | at least 4 U_T | | 2.82 | | missed, out of reach (three attempts in doc/attempts) |
+| photon_open_inside | 0.9 to 1.1 | 1.0002 / 1.0084 | 1.0006 / 1.0101 | 1.0001 / 1.0085 | met |
+| photon_close_inside | 0.9 to 1.1 | 1.0003 / 1.0083 | 1.0004 / 0.9916 | 1.0001 / 1.0084 | met |
+| photon_open_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.4e-6 / 9.1e-6 | 3.0e-7 / 3.9e-5 | met |
+| photon_close_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.4e-6 / 9.1e-6 | 3.0e-7 / 3.9e-5 | met |
+| photon rows, 20 mismatch samples at tt | as above | inside 1.0001 to 1.0121, outside -5.2e-5 to -2.5e-7 | | | met |
 | photon_return | 0 | 0 | 0 | 0 | met |
 | pixel_width / pixel_height | at most 25 um | 23.52 / 23.61 | | | met |
 | inc_wiring | at most 10 % | 17.0 % (layout) | | | missed, open in signoff/pending |
-| step_spread_stretch, 100 steps, 40 samples at tt | at most 5 % (stretch) | 17.4 % | | | missed (stretch) |
-| step_1000_stretch, 1000 steps, 40 samples at tt | at most 5 % (stretch) | 24.5 % | | | missed (stretch) |
-| gain_fine_stretch | at least 10000 (stretch) | 3162 | 1414 | 6103 | missed (stretch) |
+| step_spread_stretch, 100 steps, 40 samples at tt | at most 5 % (stretch) | 13.5 % | | | missed (stretch) |
+| step_1000_stretch, 1000 steps, 40 samples at tt | at most 5 % (stretch) | 18.7 % | | | missed (stretch) |
+| gain_fine_stretch | at least 10000 (stretch) | 2573 | 1239 | 5048 | missed (stretch) |
 | gate_fwhm, skew, skew_mc_stretch, step_neighbours | | | | | not measured: the row and the V_GAIN network are not built |
 
-Beyond the rows, the studies below give these figures on the same extracted pixel. Each section names its run.
+The mismatch samples are drawn device by device in the netlist's order, so adding the two devices of the priming pull-down changed the sample that each seed draws. With 40 samples a sigma/mean is known to about 11 %, and the two spread figures above lie 22 % and 24 % under the 17.4 % and 24.5 % of the earlier draw (Spread of the step).
+
+Beyond the rows, the studies below give these figures on the extracted pixel. Each section names its run. The readout, empty-cycle and spread studies ran on the layout before the priming pull-down was added and were not run again. The pull-down changed no wiring of INT or CASN and added 0.03 fF to INC's (Layout).
 
 | Study | Figure | Criterion | Result |
 |---|---|---|---|
@@ -86,15 +89,18 @@ The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter si
 
 The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, the priming cycles included, so they are part of every step. The counter rows are measured on the extracted pixel, and row inl_dark_priming holds a frame whose priming cycles see no photon to the inl row's limit.
 
-The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` at commit ac4aa04 (the final layout), and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the same netlist with its wiring capacitors taken out, at tt.
+CNT leaves the counter on met1 between the terminals of XMPDC, the count switch on V_GAIN, and couples 0.11 fF into PD, the node between the two count switches. CNT's falling edge therefore pulls INC a little further down at the end of every count. This is part of the step, which the V_GAIN calibration takes in.
+
+The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` at commit 887665f, and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the netlist of commit ac4aa04 with its wiring capacitors taken out, at tt; the input pair is unchanged since.
 
 | Net | Wiring (extracted, fF) |
 |---|---|
-| SEG_OPEN, SEG_CLOSE (strip included) | 6.2 each |
-| Q | 9.2 |
-| SB, D1, D2, D3 | 3.3, 2.1, 3.7, 2.4 |
-| P, QB | 3.1, 2.8 |
-| WIN, WB, WD | 2.2, 1.8, 1.6 |
+| SEG_OPEN, SEG_CLOSE (strip included) | 6.3, 6.2 |
+| Q | 9.7 |
+| SB, D1, D2, D3 | 3.3, 2.1, 3.8, 2.4 |
+| P, QB, PS | 3.7, 3.0, 0.2 |
+| WIN, WB, WD | 2.2, 1.8, 1.7 |
+| CNT, RST_INT | 7.8 each |
 
 Each segment line sees 1.5 fF of gate at 0 V and 1.2 fF at 1.8 V from the input inverters (2.8 fF near mid-supply, with the Miller effect), and about 8 fF with the pixel's wiring and strip, against the plan's estimate of 2 fF a pixel. The two strips couple by 1.9 fF.
 
@@ -126,35 +132,37 @@ Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel
 
 benches/photon.sp times every photon from the 50 % crossings of SEG_OPEN and SEG_CLOSE at the ports plus the window generator's own delay at that corner (d_open to WIN's rising edge, d_close to its falling edge). Those delays are written by `python3 -m ravic.sizing.photon params` from the extracted pixel into benches/photon_params.sp, and tests/test_photon.py checks them against a fresh measurement within 1 ps. A photon 100 ps after WIN opens and 100 ps before it closes must count one full step, and one 100 ps before it opens and 100 ps after it closes none. The full step comes from a cycle in which Q is preset by an initial condition and no photon arrives, so the figure does not depend on WIN. The bench runs at the 10-step and 1000-step settings with INT near the bottom of its swing. A cycle of its own has a photon halfway between the falling edges of SEG_OPEN and SEG_CLOSE and prints return_q = 1 if WIN or Q rose before the next RST_INC.
 
-The counter bench (benches/counter.sp) and the spread bench run the whole pixel, with a photon 0.4 ns after SEG_OPEN's 50 % point in every counted cycle, at least 74 ps inside WIN at every corner. An earlier photon time, 0.26 ns, lay before WIN's opening edge at slow_hot once the window generator's delays had doubled after extraction, and the counter bench counted nothing there.
+The counter bench (benches/counter.sp) and the spread bench run the whole pixel, with a photon 0.4 ns after SEG_OPEN's 50 % point in every counted cycle, at least 74 ps inside WIN at every corner. The counter bench also counts one 1000-step frame with no photon in its 16 priming cycles, for row inl_dark_priming. An earlier photon time, 0.26 ns, lay before WIN's opening edge at slow_hot once the window generator's delays had doubled after extraction, and the counter bench counted nothing there.
 
 ## Photon figures
 
-From `signoff run signoff/ravic_sky130.toml` at commit e2af809, on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down.
+From the `signoff run signoff/ravic_sky130.toml` of `.ci/run` at commit 887665f, on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down.
 
 | Run | open_inside | close_inside | open_outside | close_outside | return_q |
 |---|---|---|---|---|---|
-| tt | 1.0002 / 1.0066 | 1.0002 / 1.0066 | 1.1e-6 / -1.4e-4 | 1.1e-6 / -1.4e-4 | 0 |
-| slow_hot | 1.0004 / 1.0061 | 1.0003 / 0.9913 | 4.7e-6 / -8.0e-5 | 4.7e-6 / -8.0e-5 | 0 |
-| fast_cold | 1.0001 / 1.0053 | 1.0001 / 1.0054 | 1.9e-6 / -1.0e-4 | 1.9e-6 / -1.0e-4 | 0 |
-| 20 samples at tt, range | 1.0001 to 1.0003 / 1.0030 to 1.0128 | the same | 1e-6 / -2.1e-4 to -7.2e-5 | the same | 0 |
+| tt | 1.0002 / 1.0084 | 1.0003 / 1.0083 | -2.9e-7 / -3.7e-5 | -2.9e-7 / -3.7e-5 | 0 |
+| slow_hot | 1.0006 / 1.0101 | 1.0004 / 0.9916 | 4.4e-6 / 9.1e-6 | 4.4e-6 / 9.1e-6 | 0 |
+| fast_cold | 1.0001 / 1.0085 | 1.0001 / 1.0084 | 3.0e-7 / 3.9e-5 | 3.0e-7 / 3.9e-5 | 0 |
+| 20 samples at tt, range | 1.0001 to 1.0004 / 1.0055 to 1.0121 | the same | -3.0e-7 to -2.5e-7 / -5.2e-5 to -2.6e-5 | the same | 0 |
 
-Every row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). The 1000-step counts lie up to 1.3 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
+Every row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). The 1000-step counts lie up to 1.2 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
 
 ## Sampler window
 
 The sampler's pass-fail edges were found two ways on the extracted pixel. `python3 -m ravic.sizing.photon window` bisects the photon time at which Q stops or starts being set, to 1 ps, against the WIN edges of the same run, so that a mismatch sample is judged against its own window. `python3 -m ravic.sizing.photon sweep` counts a photon in a cycle of its own every 10 ps over 150 ps either side of each WIN edge, at the 10-step setting, and gives the counted fraction of a full step. tests/test_photon_sweep.py checks that the two agree within one step of the sweep on the schematic at tt.
 
+The bisection rows are from the layout of commit 887665f (`python3 -m ravic.sizing.photon window` on its `signoff extract`). The sweep rows are from the layout before the priming pull-down was added (the sweep committed at 80d476d), and the sweep was not run again. The pull-down adds a drain to QB and moved P's and WD's wiring by 0.6 fF and 0.1 fF, and the bisection's edges moved by 5.3 ps or less at every corner.
+
 | Run | Opening edge | Closing edge |
 |---|---|---|
-| bisection, tt | +0.9 ps | +22.0 ps |
-| bisection, slow_hot | +19.0 ps | -9.1 ps |
-| bisection, fast_cold | -20.8 ps | +2.6 ps |
-| sweep, tt / slow_hot / fast_cold | +5 / +18 / -25 ps | +25 / -12 / +5 ps |
-| sweep, 20 samples at tt | -15 to +15 ps | +5 to +45 ps |
-| bisection, 20 seeds at slow_hot | 18 within 60 ps, one at +61.8 ps, one never set | 17 within 60 ps, -63.0 and -78.8 ps, one never set |
+| bisection, tt | +6.2 ps | +17.3 ps |
+| bisection, slow_hot | +18.5 ps | -10.3 ps |
+| bisection, fast_cold | -17.9 ps | -1.5 ps |
+| sweep, tt / slow_hot / fast_cold (80d476d) | +5 / +18 / -25 ps | +25 / -12 / +5 ps |
+| sweep, 20 samples at tt (80d476d) | -15 to +15 ps | +5 to +45 ps |
+| bisection, 20 seeds at slow_hot | 19 within 60 ps, one never set | 16 within 60 ps, -65.9, -78.2 and -88.8 ps, one never set |
 
-A positive figure means photons are counted from that many ps after WIN's opening edge, or up to that many ps after its closing edge. The sweep's fraction steps from 0 to 1 within one 10 ps step at every corner and sample, so its crossing is good to 5 ps. Over the nineteen seeds at slow_hot that set Q (`python3 -m ravic.sizing.photon window --corner slow_hot --seed N`, N = 1 to 20), the opening edge lies at +28.7 ps with a sigma of 16.1 ps and the closing edge at -14.8 ps with a sigma of 33.6 ps. The budget of 60 ps with three sigma included is met at every corner and over the samples at tt, but not at slow_hot: seed 10 sets no Q for any photon, because the latch needs more overlap of the set pulse and WD than the slow devices give (design review P2). The plot below has the counted fraction at each corner in colour and the 20 samples at tt in grey (doc/pixel_sweep_sky130.csv has the points).
+A positive figure means photons are counted from that many ps after WIN's opening edge, or up to that many ps after its closing edge. The sweep's fraction steps from 0 to 1 within one 10 ps step at every corner and sample, so its crossing is good to 5 ps. Over the nineteen seeds at slow_hot that set Q (`python3 -m ravic.sizing.photon window --corner slow_hot --seed N`, N = 1 to 20), the opening edge lies at +28.8 ps with a sigma of 11.6 ps and the closing edge at -29.0 ps with a sigma of 30.6 ps. The budget of 60 ps with three sigma included is met at every corner and over the samples at tt, but not at slow_hot: seed 8 sets no Q for any photon, because the latch needs more overlap of the set pulse and WD than the slow devices give (design review P2). A seed's draw follows the netlist's device order, so the seeds of this table are other samples than those of the layout before, where seed 10 never set Q. The plot below has the counted fraction at each corner in colour and the 20 samples at tt in grey (doc/pixel_sweep_sky130.csv has the points).
 
 ![Counted fraction against photon arrival](pixel_sweep_sky130.svg)
 
@@ -272,7 +280,7 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 | Bench | Runs per `signoff run` | Core-seconds per run | Command |
 |---|---|---|---|
 | photon, extracted pixel | 3 corners and 20 samples, and 3 in the close_shorted_to_open fault | 24 | `signoff sim signoff/ravic_sky130.toml photon --corner tt --samples 0 -j 1` |
-| counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 752 at tt | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
+| counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 1025 at tt, with seven other ngspice runs on the machine (752 before the dark-primed frame's 96 cycles were added, with fewer) | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
 | spread study, extracted pixel | not in signoff | about 78 a sample, and 756 for the short form's calibration | `python3 -m ravic.sizing.spread study --jobs 3 --samples 40` (3211 core-seconds for 41 runs) |
