@@ -151,7 +151,7 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
 Findings from the pixel's characterisation
 ------------------------------------------
 
-The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, P7 from the guard ring fault and P8 from a frame primed in the dark.
+The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, P7 from the guard ring fault, P8 from a frame primed in the dark and P9 from a narrower window.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,11 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - high
      - RST_INT sets the sampler during CNT, so Q pulses in every priming cycle.
      - Row inl_dark_priming; tests/test_counter_pixel.py.
+   * - P9
+     - A window under 300 ps between the 50 % points at the ports counts nothing at slow_hot: WD rises too little to set the latch.
+     - medium
+     - The datasheet requires 300 ps, with edges of 250 ps or faster.
+     - None; the photon benches run 300 ps.
 
 Second review: the plan after the counter was built
 ---------------------------------------------------

@@ -27,6 +27,8 @@ C_INC and C_INT are 2 and 5 units of one cap_mim_m3_1 array in the pattern TCT /
 | COL | inout | column line |
 | VDD, VSS | supply | core supply |
 
+The range covers 10 to 1000 steps at the three corners of the datasheet. It does not at ss with 1.62 V at -40 C, where V_GAIN = 0 gives more than 10 steps, nor at ff with 1.98 V at 125 C, where no V_GAIN up to 0.405 V gives 1000.
+
 The bias levels are V_TX = 0.915 V and V_CAS = 1.07 V (sizing/sky130.toml, [counter_bench]). CAS replaces the DC cascode bias V_CAS of the first counter, so the row carries one more pulsed line and no cascode bias.
 
 ### One cycle

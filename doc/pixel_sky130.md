@@ -11,6 +11,9 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 | Full swing of INT | 1.0 V, from VDD down |
 | Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
 | Devices | nfet_01v8 and pfet_01v8, 64 transistors (27 in the counter, 37 in the gate logic) |
+| V_GAIN | 0 to 0.405 V, from 10 to 1000 steps to full swing |
+
+The range covers 10 to 1000 steps at the three corners of the datasheet. It does not at ss with 1.62 V at -40 C, where V_GAIN = 0 gives more than 10 steps, nor at ff with 1.98 V at 125 C, where no V_GAIN up to 0.405 V gives 1000.
 
 The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 887665f (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
@@ -126,7 +129,7 @@ The output rises with a 20 ps time constant and crosses VDD/2 about 14 ps after 
 
 ### Segment driver stand-in
 
-Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel_cycle.sp and benches/photon.sp): linear edges of 250 ps from 10 % to 90 %, which is the slowest edge the segment driver will be allowed to deliver at its last pixel, with the window 300 ps between the two 50 % points (2.2 ns and 2.5 ns into the cycle).
+Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel_cycle.sp and benches/photon.sp): linear edges of 250 ps from 10 % to 90 %, which is the slowest edge the segment driver will be allowed to deliver at its last pixel, with the window 300 ps between the two 50 % points (2.2 ns and 2.5 ns into the cycle). The pixel needs at least 300 ps between the 50 % points of SEG_OPEN and SEG_CLOSE at its ports, with edges of 250 ps or faster. A narrower window can count nothing at slow_hot.
 
 ### Photon bench
 
