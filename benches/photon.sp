@@ -51,6 +51,7 @@ let int_warm = 0
 let casn_ic = 0
 let return_casn = 0
 let setting = 0
+let settings_run = 0
 let vg = 0
 let warm = 0
 let steps = 0
@@ -90,18 +91,19 @@ let q_max = 0
 let return_q = 0
 let t_return = 0
 let t_next = 0
-let photon_times = vector(4)
-let ends = vector(4)
+let photon_times = vector(5)
+let ends = vector(5)
 
 * window generator delays of each corner: photon_vdd, photon_temp,
-* photon_d_open_ps and photon_d_close_ps
+* photon_d_open_ps and photon_d_close_ps, and photon_settings, the number of
+* settings run there (the 1000-step one only at the corners of the limits)
 .include $ROOT/benches/photon_params.sp
 
 * warm-up counts per setting
 compose settings values 10 1000
 compose gains values $&gain_10 $&gain_1000
 compose warm_counts values 2 8
-set cases = ( open_inside close_inside open_outside close_outside )
+set cases = ( open_inside close_inside open_outside close_outside mid_inside )
 
 op
 let supply = v(vdd)
@@ -122,12 +124,14 @@ if known < 0
 end
 let d_open = photon_d_open_ps[known]*1e-12
 let d_close = photon_d_close_ps[known]*1e-12
+let settings_run = photon_settings[known]
 let t_open = open_rise + d_open
 let t_close = close_rise + d_close
 let photon_times[0] = t_open + 100e-12
 let photon_times[1] = t_close - 100e-12
 let photon_times[2] = t_open - 100e-12
 let photon_times[3] = t_close + 100e-12
+let photon_times[4] = (t_open + t_close)/2
 
 * INT is read 1.9 ns into the measured cycle and into the next, where SEL
 * reads it, and INT and CASN once more just before CNT falls
@@ -138,7 +142,7 @@ let t_stop = cycle + t_read + 0.1e-9
 
 * meas lines go to photon_meas.txt, so that run.log holds no "name = value"
 * lines but the figures
-while setting < length(settings)
+while setting < settings_run
   let vg = gains[setting]
   let warm = warm_counts[setting]
   let steps = settings[setting]
@@ -195,7 +199,7 @@ while setting < length(settings)
   alterparam int_start = $&int_ic
   alterparam casn_start = $&casn_ic
   let case = 0
-  while case < 4
+  while case < 5
     let tp = photon_times[case]
     alterparam t_photon = $&tp
     reset
@@ -267,7 +271,7 @@ while setting < length(settings)
   end
 
   let case = 0
-  while case < 4
+  while case < 5
     let figure = (start - ends[case])/full
     let end_uv = ends[case]*1e6
     let case = case + 1
@@ -275,6 +279,7 @@ while setting < length(settings)
     echo "photon_int $&steps $name $&start_uv $&end_uv"
     echo "$name = $&figure"
   end
+
   let setting = setting + 1
 end
 

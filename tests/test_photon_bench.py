@@ -72,8 +72,8 @@ def test_window_held_low_counts_nothing(tmp_path, deck):
     counter = photon.SCHEMATIC.with_name("charge_counter.spice")
     result = run_bench(tmp_path / "run", deck, netlists=(counter, tmp_path / "gated_counter_pixel.spice"))
     found = printed(result.output)
-    print({case: found[case] for case in ("open_inside", "close_inside")})
-    for case in ("open_inside", "close_inside"):
+    print({case: found[case] for case in ("open_inside", "close_inside", "mid_inside")})
+    for case in ("open_inside", "close_inside", "mid_inside"):
         assert len(found[case]) == 2
         assert all(abs(value) < 0.1 for value in found[case])
 
