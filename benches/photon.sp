@@ -151,10 +151,13 @@ while setting < settings_run
   * CASN at its counting level: warm counts with a photon in the middle of
   * the window, from CASN below that level and INT that many nominal steps
   * above the measured one. CASN is read 1.9 ns into a cycle, where Q is low,
-  * and approaches its level about geometrically, so the rest of the way is
-  * extrapolated from its last three values. The measured runs start where
-  * RST_INC is still low, so the step that RST_INC's wiring gives CASN in the
-  * first 1.9 ns is taken off.
+  * and at the 1000-step setting approaches its level about geometrically, so
+  * the rest of the way is extrapolated from its last three values. A 10-step
+  * count sets CASN anew as INT falls a tenth of the swing, and at ss and -40 C
+  * CASN still falls by a count's worth there, which such an extrapolation
+  * takes volts below VSS, so the 10-step setting starts where its last count
+  * left CASN. The measured runs start where RST_INC is still low, so the step
+  * that RST_INC's wiring gives CASN in the first 1.9 ns is taken off.
   let int_warm = int_ic + warm*swing/steps
   let t_mid = (t_open + t_close)/2
   alterparam int_start = $&int_warm
@@ -181,7 +184,7 @@ while setting < settings_run
   if abs(c_1 - c_0) > 1e-6
     let ratio = (c_2 - c_1)/(c_1 - c_0)
   end
-  if ratio > 0.05 & ratio < 0.95
+  if ratio > 0.05 & ratio < 0.95 & steps > 10
     let casn_ic = c_2 + (c_2 - c_1)*ratio/(1 - ratio)
   end
   let casn_ic = casn_ic - arm_casn

@@ -8,9 +8,9 @@ XMOAP OB SEG_OPEN VDD VDD {pfet} w={wp_in} l={l_gate}
 XMCAN CB SEG_CLOSE VSS VSS {nfet} w={wn_in} l={l_gate}
 XMCAP CB SEG_CLOSE VDD VDD {pfet} w={wp_in} l={l_gate}
 XMOBN OD OB VSS VSS {nfet} w={wn_gate} l={l_gate}
-XMOBP OD OB VDD VDD {pfet} w={wp_gate} l={l_gate}
+XMOBP OD OB VDD VDD {pfet} w={wp_second} l={l_gate}
 XMCBN CD CB VSS VSS {nfet} w={wn_gate} l={l_gate}
-XMCBP CD CB VDD VDD {pfet} w={wp_gate} l={l_gate}
+XMCBP CD CB VDD VDD {pfet} w={wp_second} l={l_gate}
 XMWTN OD CB WIN VSS {nfet} w={wn_win} l={l_gate}
 XMWTP OD CD WIN VDD {pfet} w={wp_win} l={l_gate}
 XMWPD WIN CD VSS VSS {nfet} w={w_win_pd} l={l_gate}
@@ -35,14 +35,15 @@ XMPN2 P D3 VSS VSS {nfet} w={wn_pulse} l={l_gate}
 XMPP1 PM SB VDD VDD {pfet} w={wp_pulse} l={l_gate}
 XMPP2 P D3 PM VDD {pfet} w={wp_pulse} l={l_gate}
 
-* set stack, and the latch Q = NOR(QB, RST_INC) with QB kept by a weak inverter of Q
+* set stack, and the latch Q = NOR(QB, RST_INC) with QB kept by an inverter of Q; its long PMOS
+* yields to the set stack, and its short NMOS holds QB low as soon as Q starts to rise
 XMSTP QB P SM VSS {nfet} w={w_set} l={l_gate}
 XMSTW SM WD VSS VSS {nfet} w={w_set} l={l_gate}
 XMQN1 Q QB VSS VSS {nfet} w={wn_gate} l={l_gate}
 XMQN2 Q RST_INC VSS VSS {nfet} w={wn_gate} l={l_gate}
 XMQP1 QM QB VDD VDD {pfet} w={wp_latch} l={l_gate}
 XMQP2 Q RST_INC QM VDD {pfet} w={wp_latch} l={l_gate}
-XMKN QB Q VSS VSS {nfet} w={wn_gate} l={l_keep}
+XMKN QB Q VSS VSS {nfet} w={wn_gate} l={l_gate}
 XMKP QB Q VDD VDD {pfet} w={wn_gate} l={l_keep}
 
 * While RST_INT primes a frame, CNT sets the latch in every cycle, so that Q rises and

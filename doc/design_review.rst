@@ -151,7 +151,7 @@ The counter on SKY130 was characterised after the review (doc/counter_sky130.md)
 Findings from the pixel's characterisation
 ------------------------------------------
 
-The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, P7 from the guard ring fault, P8 from a frame primed in the dark and P9 from a narrower window.
+The gate logic was sized on the schematic and then again on the extracted pixel (doc/pixel_sky130.md). P1 to P6 came from those runs, P7 from the guard ring fault, P8 from a frame primed in the dark, P9 from a narrower window and P10 from the photon rows over mismatch at the extreme corners.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
    * - P2
      - Under mismatch at slow_hot the latch is marginal. Over 20 seeds three pass-fail edges lie beyond 60 ps (-65.9, -78.2 and -88.8 ps at the closing edge) and one seed never sets Q within 150 ps of the opening edge.
      - high
-     - None yet. A stronger set stack with a weaker keeper moved tt's closing edge to +45 ps. Candidates are a sense-amplifier sampler, whose decision depends on one matched pair, and wider devices in the pulse and stack.
-     - `python3 -m ravic.sizing.photon window --corner slow_hot --seed N` for N = 1 to 20 (doc/pixel_sky130.md). The photon rows' 20 samples run at tt only.
+     - See P10: WIN is driven to full swing and the keeper's NMOS is short, so the latch captures quickly. All 20 seeds at slow_hot now lie within 60 ps (opening -17.9 to +20.8 ps, closing +6.2 to +59.5 ps).
+     - `python3 -m ravic.sizing.photon window --corner slow_hot --seed N` for N = 1 to 20 (doc/pixel_sky130.md); rows photon_*_mc_corners at slow_hot and fast_cold.
    * - P3
      - A photon late in the window is sampled late at slow_hot: for one 100 ps before WIN closes, Q crosses VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down has 1.6 ns instead of 1.9 ns.
      - medium
@@ -206,8 +206,13 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
    * - P9
      - A window under 300 ps between the 50 % points at the ports counts nothing at slow_hot: WD rises too little to set the latch.
      - medium
-     - The datasheet requires 300 ps, with edges of 250 ps or faster.
+     - The datasheet requires 300 ps, with edges of 250 ps or faster. After P10 a 200 ps window counted at slow_hot in four trial runs; not characterised.
      - None; the photon benches run 300 ps.
+   * - P10
+     - Under mismatch WIN peaked at 1.25 to 1.5 V at slow corners, WD lower, and some samples never set the latch (slow_hot, and ss at -40 C).
+     - high
+     - Wider WIN gate and second inverters; keeper NMOS at minimum length.
+     - Rows photon_*_mc_corners, photon_mid_mc_slow_cold.
 
 Second review: the plan after the counter was built
 ---------------------------------------------------

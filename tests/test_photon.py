@@ -223,7 +223,7 @@ Vin IN 0 pulse(0 {{vdd}} {{2.2n - 125p/0.8}} {{250p/0.8}} {{250p/0.8}} 2n 10n)
 XA1 OB IN 0 0 {nfet} w={size['wn_in']} l={size['l_gate']}
 XA2 OB IN VDD VDD {pfet} w={size['wp_in']} l={size['l_gate']}
 XB1 OD OB 0 0 {nfet} w={size['wn_gate']} l={size['l_gate']}
-XB2 OD OB VDD VDD {pfet} w={size['wp_gate']} l={size['l_gate']}
+XB2 OD OB VDD VDD {pfet} w={size['wp_second']} l={size['l_gate']}
 XT1 OD VDD WIN 0 {nfet} w={size['wn_win']} l={size['l_gate']}
 XT2 OD 0 WIN VDD {pfet} w={size['wp_win']} l={size['l_gate']}
 XPD WIN 0 0 0 {nfet} w={size['w_win_pd']} l={size['l_gate']}
@@ -263,8 +263,7 @@ def test_d_open_against_a_plain_chain(chain_and_pixel):
     assert d_open * 1e12 == pytest.approx(chain["rise_ps"], abs=CHAIN_TOLERANCE_PS)
 
 
-@pytest.mark.xfail(strict=True, reason="with l_match = 0.48 um on WIN's load the replica's rise and fall differ by "
-                   "about 1.2 ps at tt, under twice the 1 ps tolerance, so this check can't tell a swapped edge")
 def test_plain_chain_tells_the_edges_apart(chain_and_pixel):
+    # The second inverters' PMOS is four times their NMOS's width, so the replica's rise and fall differ by tens of ps
     chain, _ = chain_and_pixel
     assert abs(chain["fall_ps"] - chain["rise_ps"]) > 2 * CHAIN_TOLERANCE_PS

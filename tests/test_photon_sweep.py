@@ -95,16 +95,11 @@ def test_sweep_crossing_agrees_with_the_bisection(monkeypatch):
         assert found == pytest.approx(bisected[edge] * 1e12, abs=photon.SWEEP_STEP * 1e12)
 
 
-# Mismatch samples at slow_hot. A seed's draw follows the extracted netlist's device order, so
-# the sample whose latch never sets (design review P2) was seed 10 before the priming pull-down
-# was drawn and is seed 8 since; seed 10 now sets within the budget.
+# Mismatch samples at slow_hot whose latch once never set (design review P2): seed 10 on the
+# layout before the priming pull-down, seed 8 on the one before the sampler's repair. A seed's
+# draw follows the extracted netlist's device order, so these are now other samples, kept as cases.
 
-@pytest.mark.parametrize("seed", [
-    10,
-    pytest.param(8, marks=pytest.mark.xfail(strict=True, raises=photon.PhotonError, reason=(
-        "design review P2: at slow_hot with mismatch seed 8 the set pulse and WD never overlap enough to "
-        "flip the latch, so no photon within 150 ps of WIN's opening edge sets Q"))),
-])
+@pytest.mark.parametrize("seed", [8, 10])
 def test_sampler_sets_at_slow_hot_under_mismatch(seed):
     netlist = characterise.extract("gated_counter_pixel")
     result = runner.run(photon.window_deck(), runner.corners()["slow_hot"], FOLDER / f"slow_hot_seed{seed}",

@@ -32,7 +32,7 @@ N_INNER = [
       ("XMWPD", "w_win_pd", "l_gate", "CD"), ("XMW1N", "wn_gate", "l_match", "WIN")],
      ["CD", "VSS", "OD", "WIN", "VSS", "WB"], None),
     ([("XMW2N", "wn_match", "l_gate", "WB"), ("XMSTW", "w_set", "l_gate", "WD"), ("XMSTP", "w_set", "l_gate", "P"),
-      ("XMKN", "wn_gate", "l_keep", "Q"), ("XMQN1", "wn_gate", "l_gate", "QB"), ("XMQN2", "wn_gate", "l_gate", "RST_INC"),
+      ("XMKN", "wn_gate", "l_gate", "Q"), ("XMQN1", "wn_gate", "l_gate", "QB"), ("XMQN2", "wn_gate", "l_gate", "RST_INC"),
       ("XMD3N", "wn_delay", "l_delay", "D2")],
      ["WD", "VSS", "SM", "QB", "VSS", "Q", "VSS", "D3"], None),
     ([("XMPN2", "wn_pulse", "l_gate", "D3"), ("XMPN1", "wn_pulse", "l_gate", "SB"), ("XMS1N", "wn_spad", "l_gate", "SPAD")],
@@ -40,7 +40,7 @@ N_INNER = [
     ([("XMD1N", "wn_delay", "l_delay", "SB"), ("XMD2N", "wn_delay", "l_delay", "D1")], ["D1", "VSS", "D2"], None),
 ]
 P_INNER = [
-    ([("XMCBP", "wp_gate", "l_gate", "CB"), ("XMOBP", "wp_gate", "l_gate", "OB"), ("XMWTP", "wp_win", "l_gate", "CD")],
+    ([("XMCBP", "wp_second", "l_gate", "CB"), ("XMOBP", "wp_second", "l_gate", "OB"), ("XMWTP", "wp_win", "l_gate", "CD")],
      ["CD", "VDD", "OD", "WIN"], None),
     ([("XMW1P", "wp_gate", "l_match", "WIN")], ["VDD", "WB"], ("XMW1N", "drains", "WB")),
     ([("XMW2P", "wp_match", "l_gate", "WB")], ["WD", "VDD"], ("XMW2N", "sources", "WD")),

@@ -92,19 +92,19 @@ A negative startup_lost means that the frame's first counts took a little more t
 
 ### In the pixel
 
-The counter bench now drives the whole pixel (doc/pixel_sky130.md), so signoff judges the counter rows on the extracted pixel, where photons set Q through the SPAD model and the sampler and the pixel's own wiring is included. The figures are from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 887665f, read with `python3 benches/counter_post.py` from its run folders.
+The counter bench now drives the whole pixel (doc/pixel_sky130.md), so signoff judges the counter rows on the extracted pixel, where photons set Q through the SPAD model and the sampler and the pixel's own wiring is included. The figures are from `signoff sim signoff/ravic_sky130.toml counter` on the layout with the repaired photon sampler, run in the working tree just before the commit that carries it, read with `python3 benches/counter_post.py` from its run folders.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| V_GAIN of the 10 / 1000-step setting (V) | 0.0372 / 0.3699 | 0.0079 / 0.3965 | 0.0522 / 0.3566 | |
-| inl_1000 (steps) | 0.409 | 1.340 | 0.549 | 2 |
-| inl_dark_steps, no photon while priming (steps) | 0.409 | 1.340 | 0.547 | 2 |
-| startup_lost_1000 / startup_lost_dark (steps), counts | -0.205 / -0.205, 8 | -0.830 / -0.828, 14 | -0.234 / -0.232, 8 | |
+| V_GAIN of the 10 / 1000-step setting (V) | 0.0373 / 0.3711 | 0.0079 / 0.3975 | 0.0522 / 0.3566 | |
+| inl_1000 (steps) | 0.570 | 1.336 | 0.586 | 2 |
+| inl_dark_steps, no photon while priming (steps) | 0.570 | 1.336 | 0.587 | 2 |
+| startup_lost_1000 / startup_lost_dark (steps), counts | -0.204 / -0.204, 8 | -0.719 / -0.717, 14 | -0.218 / -0.219, 7 | |
 | steps_coarse | 8.56 | 9.68 | 7.97 | at most 10 |
-| steps_fine | 2573 | 1239 | 5048 | at least 1000 |
-| eq3_error_pct | +7.08 | -3.16 | +13.12 | -20 to +20 |
-| headroom_mtx / headroom_cas, 10-step (U_T) | 5.41 / 19.11 | 4.42 / 9.20 | 6.57 / 33.76 | 4 at slow_hot |
-| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.30 / 12.73 | 4.16 / 2.82 | 6.61 / 26.64 | 4 at slow_hot |
+| steps_fine | 2573 | 1200 | 5052 | at least 1000 |
+| eq3_error_pct | +7.09 | -3.18 | +13.12 | -20 to +20 |
+| headroom_mtx / headroom_cas, 10-step (U_T) | 5.42 / 19.51 | 4.42 / 9.20 | 6.57 / 33.77 | 4 at slow_hot |
+| headroom_mtx_fine / headroom_cas_fine (U_T) | 5.30 / 12.46 | 4.16 / 2.82 | 6.61 / 26.64 | 4 at slow_hot |
 
 A frame whose priming cycles see no photon counts like a lit one, to 0.002 steps of INL, because the sampler is set in every priming cycle. On the pixel the steps at the ends of the range are larger than on the counter alone (steps_coarse 8.56 against 8.79 at tt, steps_fine 2573 against 3139), because CNT's wire into the gate logic couples into PD and lowers INC at the end of each count (doc/pixel_sky130.md, Layout). In a run of twelve counts of a primed frame on the extracted pixel at tt, V_GAIN at 0 V and at 0.405 V, the steps were 3.0 % and 18 % larger than on the layout before the priming pull-down, and with CNT's couplings to PD, INC and V_GAIN (0.18 fF in all) taken out of the netlist they came within 0.4 % and 1.2 % of it.
 

@@ -7,7 +7,7 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 | Item | Value |
 |---|---|
 | Supply | 1.8 V (tt), 1.62 V at 125 C (slow_hot), 1.98 V at -40 C (fast_cold) |
-| Cell | 23.52 um x 23.61 um (555.3 um2), one flat cell |
+| Cell | 22.56 um x 23.61 um (532.6 um2), one flat cell |
 | Full swing of INT | 1.0 V, from VDD down |
 | Capacitors | C_INC two and C_INT five MIM units of 2 um x 2 um (cap_mim_m3_1), 2 : 5 |
 | Devices | nfet_01v8 and pfet_01v8, 64 transistors (27 in the counter, 37 in the gate logic) |
@@ -15,32 +15,35 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 
 The range covers 10 to 1000 steps at the three corners of the datasheet. It does not at ss with 1.62 V at -40 C, where V_GAIN = 0 gives more than 10 steps, nor at ff with 1.98 V at 125 C, where no V_GAIN up to 0.405 V gives 1000.
 
-The figures below are the specification's rows as signoff measured them on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 887665f (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
+The figures below are the specification's rows and the project's own on the extracted pixel at its three corners, from `signoff sim signoff/ravic_sky130.toml counter`, `... photon` and `... spread` on the layout with the repaired sampler, run in the working tree just before the commit that carries it (their spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
 | Row | Limit | tt | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
-| inl | at most 2 steps | 0.41 | 1.34 | 0.55 | met |
-| inl_dark_priming (1000 steps, no photon while priming) | at most 2 steps | 0.41 | 1.34 | 0.55 | met |
+| inl | at most 2 steps | 0.57 | 1.34 | 0.59 | met |
+| inl_dark_priming (1000 steps, no photon while priming) | at most 2 steps | 0.57 | 1.34 | 0.59 | met |
 | gain_coarse (steps to full swing, lowest V_GAIN) | at most 10 | 8.56 | 9.68 | 7.97 | met |
-| gain_fine (steps to full swing, highest V_GAIN) | at least 1000 | 2573 | 1239 | 5048 | met |
-| eq3 (differential form) | -20 % to 20 % | +7.08 % | -3.16 % | +13.12 % | met |
+| gain_fine (steps to full swing, highest V_GAIN) | at least 1000 | 2573 | 1200 | 5052 | met |
+| eq3 (differential form) | -20 % to 20 % | +7.09 % | -3.18 % | +13.12 % | met |
 | headroom_mtx / headroom_cas, 10 steps | at least 4 U_T | | 4.42 / 9.20 | | met |
 | headroom_mtx_fine, 1000 steps | at least 4 U_T | | 4.16 | | met |
 | headroom_cas_fine, 1000 steps | at least 4 U_T | | 2.82 | | missed, out of reach (three attempts in doc/attempts) |
-| photon_open_inside | 0.9 to 1.1 | 1.0002 / 1.0084 | 1.0006 / 1.0101 | 1.0001 / 1.0085 | met |
-| photon_close_inside | 0.9 to 1.1 | 1.0003 / 1.0083 | 1.0004 / 0.9916 | 1.0001 / 1.0084 | met |
-| photon_open_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.4e-6 / 9.1e-6 | 3.0e-7 / 3.9e-5 | met |
-| photon_close_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.4e-6 / 9.1e-6 | 3.0e-7 / 3.9e-5 | met |
-| photon rows, 20 mismatch samples at tt | as above | inside 1.0001 to 1.0121, outside -5.2e-5 to -2.5e-7 | | | met |
+| photon_open_inside | 0.9 to 1.1 | 1.0001 / 1.0084 | 1.0006 / 1.0056 | 1.0000 / 1.0085 | met |
+| photon_close_inside | 0.9 to 1.1 | 1.0002 / 1.0083 | 1.0004 / 0.9864 | 1.0001 / 1.0085 | met |
+| photon_open_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.5e-6 / 1.0e-5 | 3.0e-7 / 3.9e-5 | met |
+| photon_close_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.5e-6 / 1.0e-5 | 3.0e-7 / 3.9e-5 | met |
+| photon rows, 20 mismatch samples at tt | as above | inside 1.0002 to 1.0106, outside -5.1e-5 to -2.7e-7 | | | met |
+| photon outside rows, 20 samples at slow_hot and fast_cold (own rows) | -0.1 to 0.1 | | 3.7e-6 to 1.6e-5 | 2.8e-7 to 3.1e-4 | met |
+| photon inside and mid-window rows, 20 samples at slow_hot and fast_cold (own rows) | 0.9 to 1.1 | | 0.932 to 1.020 | 0.9999 to 1.1004 | missed in fast_cold sample 19 at 1000 steps, open in signoff/pending |
+| photon_mid_mc_slow_cold, 20 samples at ss, 1.62 V and -40 C, 10-step setting (own row) | 0.9 to 1.1 | | 0.999 to 1.006 at -40 C | | met |
 | photon_return | 0 | 0 | 0 | 0 | met |
-| pixel_width / pixel_height | at most 25 um | 23.52 / 23.61 | | | met |
+| pixel_width / pixel_height | at most 25 um | 22.56 / 23.61 | | | met |
 | inc_wiring | at most 10 % | 17.0 % (layout) | | | missed, open in signoff/pending |
-| step_spread_stretch, 100 steps, 40 samples at tt | at most 5 % (stretch) | 13.5 % | | | missed (stretch) |
-| step_1000_stretch, 1000 steps, 40 samples at tt | at most 5 % (stretch) | 18.7 % | | | missed (stretch) |
-| gain_fine_stretch | at least 10000 (stretch) | 2573 | 1239 | 5048 | missed (stretch) |
+| step_spread_stretch, 100 steps, 40 samples at tt | at most 5 % (stretch) | 18.4 % | | | missed (stretch) |
+| step_1000_stretch, 1000 steps, 40 samples at tt | at most 5 % (stretch) | 25.7 % | | | missed (stretch) |
+| gain_fine_stretch | at least 10000 (stretch) | 2573 | 1200 | 5052 | missed (stretch) |
 | gate_fwhm, skew, skew_mc_stretch, step_neighbours | | | | | not measured: the row and the V_GAIN network are not built |
 
-The mismatch samples are drawn device by device in the netlist's order, so adding the two devices of the priming pull-down changed the sample that each seed draws. With 40 samples a sigma/mean is known to about 11 %, and the two spread figures above lie 22 % and 24 % under the 17.4 % and 24.5 % of the earlier draw (Spread of the step).
+The mismatch samples are drawn device by device in the netlist's order, so every change of the pixel's devices changes the sample that each seed draws. With 40 samples a sigma/mean is known to about 11 %. On the layout before the priming pull-down the two spread figures were 17.4 % and 24.5 %, and on the one between it and the sampler's repair 13.5 % and 18.7 % (the signoff run of `.ci/run` at 887665f).
 
 Beyond the rows, the studies below give these figures on the extracted pixel. Each section names its run. The readout, empty-cycle and spread studies ran on the layout before the priming pull-down was added and were not run again. The pull-down changed no wiring of INT or CASN and added 0.03 fF to INC's (Layout).
 
@@ -49,7 +52,7 @@ Beyond the rows, the studies below give these figures on the extracted pixel. Ea
 | Readout by charge, 11 levels over the swing (Readout) | largest deviation of the read charge from a line, slow_hot / tt / fast_cold | 0.5 fine step | 0.195 / 0.133 / 0.151 step |
 | Empty cycles after counting, 11 levels, 1000 steps (Empty cycles through the swing) | largest movement of INT in one cycle, slow_hot / fast_cold | 0.1 step (design review O1) | +0.076 / -0.0015 step |
 | Step spread, 40 samples at tt (Spread of the step) | sigma/mean at 10 / 100 / 1000 steps | 5 % (stretch at 100 and 1000) | 4.2 % / 18.6 % / 26.1 % |
-| Sampler's pass-fail edges (Sampler window) | distance from WIN's edges at each corner, 20 seeds at slow_hot | 60 ps | met at every corner; 4 of 20 seeds at slow_hot beyond, one never set |
+| Sampler's pass-fail edges (Sampler window) | distance from WIN's edges at each corner, 20 seeds at slow_hot | 60 ps | met at every corner and in all 20 seeds at slow_hot |
 | Guard rings (Layout) | analog transistors in a closed ring on their rail, within 1.5 um on two opposite sides | `make check-guard` | 18 of 18 |
 
 ## Ports
@@ -74,13 +77,13 @@ WIN and Q are labelled in the top cell so that the benches can probe them, and s
 
 ### Window generator
 
-Each edge passes two inverters, SEG_OPEN to OB and OD, SEG_CLOSE to CB and CD. WIN = OPEN and not CLOSE is made in one more stage on each path: a transmission gate passes OD to WIN while CLOSE is low (gates CB and CD), and an NMOS pulls WIN down as soon as CD rises. So both paths are three stages deep, the first two of the same inverters, and the width of WIN equals the width between the two edges at the pixel's ports less the difference of two matched paths. The two input inverters are the only load the pixel puts on the segment lines, so they stay at 0.42 um and 0.84 um.
+Each edge passes two inverters, SEG_OPEN to OB and OD, SEG_CLOSE to CB and CD. WIN = OPEN and not CLOSE is made in one more stage on each path: a transmission gate passes OD to WIN while CLOSE is low (gates CB and CD), and an NMOS pulls WIN down as soon as CD rises. So both paths are three stages deep, the first two of the same inverters, and the width of WIN equals the width between the two edges at the pixel's ports less the difference of two matched paths. The two input inverters are the only load the pixel puts on the segment lines, so they stay at 0.42 um and 0.84 um. The second inverters' PMOS (1.68 um) and the transmission gate (0.84 um and 1.68 um) are wide enough that WIN follows OD to the full supply within a 300 ps window at the slow corners and under mismatch. The matched delay's long first inverter loads WIN, and with half this drive WIN peaked at 1.25 V to 1.5 V in some samples at slow_hot and at ss with -40 C, too low for WD to set the latch.
 
 Because WIN is OPEN and not CLOSE, the order of the return matters. If SEG_CLOSE fell first, WIN would open again until SEG_OPEN fell. The benches let SEG_OPEN fall at 6 ns and SEG_CLOSE at 7 ns, and the photon bench checks a photon between the two.
 
 ### Photon sampler
 
-A flip-flop of the kit needs more set-up at slow_hot than the photon rows allow, so the sampler is a pulse-set latch. The SPAD's rising edge makes a short pulse P = SPAD and not SPAD three inverters later (SB, D1 to D3 and a NOR). P and WD, the window delayed by two inverters, drive a stack of two NMOS that pulls QB low, and Q = NOR(QB, RST_INC) with a weak inverter of Q keeping QB. A photon counts if P overlaps WD by enough to flip the latch. A photon before the window leaves its pulse behind it, so the SPAD output that is still high when the window opens does nothing. Q holds until RST_INC.
+A flip-flop of the kit needs more set-up at slow_hot than the photon rows allow, so the sampler is a pulse-set latch. The SPAD's rising edge makes a short pulse P = SPAD and not SPAD three inverters later (SB, D1 to D3 and a NOR). P and WD, the window delayed by two inverters, drive a stack of two NMOS that pulls QB low, and Q = NOR(QB, RST_INC) with an inverter of Q keeping QB. The keeper's PMOS is long (1 um), so the set stack overcomes it, and its NMOS is of minimum length, so that once Q starts to rise it pulls QB down. With the long NMOS of the same keeper, a sample at ss and -40 C held QB near 0.5 V for over a nanosecond while Q crept up, and its count pull-down came too late. A photon counts if P overlaps WD by enough to flip the latch. A photon before the window leaves its pulse behind it, so the SPAD output that is still high when the window opens does nothing. Q holds until RST_INC.
 
 While RST_INT primes a frame, two NMOS in series, gated by RST_INT and CNT, also pull QB low, so Q rises with CNT in every priming cycle and falls at the next RST_INC, as in a counted cycle, whether or not a photon came. Q's kicks on CASN (Layout) are then part of every priming count as of every later one, and the priming brings CASN to its counting level in every pixel. RST_INT falls 1 ns into the frame's first cycle, before its CNT, so the pull-down sets nothing once the frame counts photons.
 
@@ -88,22 +91,22 @@ The delay WIN to WD is the matched delay. It is set so that the sampler's decisi
 
 ## Layout
 
-The cell is 23.52 um x 23.61 um, inside the 25 um x 25 um budget. The counter sits at the bottom exactly as it is drawn alone, MIM array and wiring included. The gate logic lies in two guarded bands above it, its PMOS in an n+ ring on VDD that shares the counter's top rail and its NMOS in a p+ ring on VSS whose top side is the cell's top rail. The sampler's chains sit in the inner rows next to the latch, each PMOS under its NMOS, and the outer rows hold the OPEN and CLOSE input pairs, one chain each, with the CLOSE path's wiring the mirror of the OPEN path's about their shared supply column. The outer NMOS row also holds the priming pull-down above the latch, and CNT and RST_INT reach it from the counter on met2 through the PMOS band. The two segment lines cross the cell on met4 strips 1 um wide above the gate logic, where there is no MIM and no other met4 of the pixel.
+The cell is 22.56 um x 23.61 um, inside the 25 um x 25 um budget. The counter sits at the bottom exactly as it is drawn alone, MIM array and wiring included. The gate logic lies in two guarded bands above it, its PMOS in an n+ ring on VDD that shares the counter's top rail and its NMOS in a p+ ring on VSS whose top side is the cell's top rail. The sampler's chains sit in the inner rows next to the latch, each PMOS under its NMOS, and the outer rows hold the OPEN and CLOSE input pairs, one chain each, with the CLOSE path's wiring the mirror of the OPEN path's about their shared supply column. The outer NMOS row also holds the priming pull-down above the latch, and CNT and RST_INT reach it from the counter on met2 through the PMOS band. The two segment lines cross the cell on met4 strips 1 um wide above the gate logic, where there is no MIM and no other met4 of the pixel.
 
 The pixel's router treats CASN as a quiet net like INC and INT, so no gate-logic net runs beside any of the three, and Q reaches the counter across INC's drop only (0.045 fF). The counter's own Q wire still runs beside CASN for about 12 rows (0.55 fF), which kicks the held CASN by about 150 mV on each edge of Q. Every counted cycle sees the same kicks, the priming cycles included, so they are part of every step. The counter rows are measured on the extracted pixel, and row inl_dark_priming holds a frame whose priming cycles see no photon to the inl row's limit.
 
 CNT leaves the counter on met1 between the terminals of XMPDC, the count switch on V_GAIN, and couples 0.11 fF into PD, the node between the two count switches. CNT's falling edge therefore pulls INC a little further down at the end of every count. This is part of the step, which the V_GAIN calibration takes in.
 
-The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` at commit 887665f, and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the netlist of commit ac4aa04 with its wiring capacitors taken out, at tt; the input pair is unchanged since.
+The wiring figures below are the capacitors of each net in build/extracted/gated_counter_pixel.spice from `signoff extract signoff/ravic_sky130.toml gated_counter_pixel` of the layout with the repaired sampler, and the couplings from the same file and build/extracted/charge_counter.spice. The segment lines' gate loads come from the netlist of commit ac4aa04 with its wiring capacitors taken out, at tt; the input pair is unchanged since.
 
 | Net | Wiring (extracted, fF) |
 |---|---|
-| SEG_OPEN, SEG_CLOSE (strip included) | 6.3, 6.2 |
-| Q | 9.7 |
-| SB, D1, D2, D3 | 3.3, 2.1, 3.8, 2.4 |
-| P, QB, PS | 3.7, 3.0, 0.2 |
-| WIN, WB, WD | 2.2, 1.8, 1.7 |
-| CNT, RST_INT | 7.8 each |
+| SEG_OPEN, SEG_CLOSE (strip included) | 6.1 each |
+| Q | 9.8 |
+| SB, D1, D2, D3 | 3.3, 2.1, 4.3, 2.5 |
+| P, QB, PS | 3.9, 2.6, 0.2 |
+| WIN, WB, WD | 2.4, 1.8, 1.7 |
+| CNT, RST_INT | 6.7, 8.1 |
 
 Each segment line sees 1.5 fF of gate at 0 V and 1.2 fF at 1.8 V from the input inverters (2.8 fF near mid-supply, with the Miller effect), and about 8 fF with the pixel's wiring and strip, against the plan's estimate of 2 fF a pixel. The two strips couple by 1.9 fF.
 
@@ -129,7 +132,7 @@ The output rises with a 20 ps time constant and crosses VDD/2 about 14 ps after 
 
 ### Segment driver stand-in
 
-Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel_cycle.sp and benches/photon.sp): linear edges of 250 ps from 10 % to 90 %, which is the slowest edge the segment driver will be allowed to deliver at its last pixel, with the window 300 ps between the two 50 % points (2.2 ns and 2.5 ns into the cycle). The pixel needs at least 300 ps between the 50 % points of SEG_OPEN and SEG_CLOSE at its ports, with edges of 250 ps or faster. A narrower window can count nothing at slow_hot.
+Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel_cycle.sp and benches/photon.sp): linear edges of 250 ps from 10 % to 90 %, which is the slowest edge the segment driver will be allowed to deliver at its last pixel, with the window 300 ps between the two 50 % points (2.2 ns and 2.5 ns into the cycle). The pixel needs at least 300 ps between the 50 % points of SEG_OPEN and SEG_CLOSE at its ports, with edges of 250 ps or faster. A narrower window is not characterised over corners and mismatch.
 
 ### Photon bench
 
@@ -139,33 +142,36 @@ The counter bench (benches/counter.sp) and the spread bench run the whole pixel,
 
 ## Photon figures
 
-From the `signoff run signoff/ravic_sky130.toml` of `.ci/run` at commit 887665f, on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down.
+From `signoff sim signoff/ravic_sky130.toml photon` on the layout with the repaired sampler (the run of the datasheet's table), on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down. mid_inside is a photon at the middle of WIN.
 
-| Run | open_inside | close_inside | open_outside | close_outside | return_q |
-|---|---|---|---|---|---|
-| tt | 1.0002 / 1.0084 | 1.0003 / 1.0083 | -2.9e-7 / -3.7e-5 | -2.9e-7 / -3.7e-5 | 0 |
-| slow_hot | 1.0006 / 1.0101 | 1.0004 / 0.9916 | 4.4e-6 / 9.1e-6 | 4.4e-6 / 9.1e-6 | 0 |
-| fast_cold | 1.0001 / 1.0085 | 1.0001 / 1.0084 | 3.0e-7 / 3.9e-5 | 3.0e-7 / 3.9e-5 | 0 |
-| 20 samples at tt, range | 1.0001 to 1.0004 / 1.0055 to 1.0121 | the same | -3.0e-7 to -2.5e-7 / -5.2e-5 to -2.6e-5 | the same | 0 |
+| Run | open_inside | close_inside | mid_inside | open_outside | close_outside | return_q |
+|---|---|---|---|---|---|---|
+| tt | 1.0001 / 1.0084 | 1.0002 / 1.0083 | 1.0002 / 1.0084 | -2.9e-7 / -3.7e-5 | -2.9e-7 / -3.7e-5 | 0 |
+| slow_hot | 1.0006 / 1.0056 | 1.0004 / 0.9864 | 1.0005 / 0.9990 | 4.5e-6 / 1.0e-5 | 4.5e-6 / 1.0e-5 | 0 |
+| fast_cold | 1.0000 / 1.0085 | 1.0001 / 1.0085 | 1.0000 / 1.0085 | 3.0e-7 / 3.9e-5 | 3.0e-7 / 3.9e-5 | 0 |
+| 20 samples at tt, range | 1.0002 to 1.0004 / 1.0048 to 1.0106 | the same | the same | -3.1e-7 to -2.7e-7 / -5.1e-5 to -2.2e-5 | the same | 0 |
+| 20 samples at slow_hot, range, inside and mid | 0.932 to 1.020 | | | 3.7e-6 to 1.6e-5 | | 0 |
+| 20 samples at fast_cold, range, inside and mid | 0.9999 to 1.1004 | | | 2.8e-7 to 3.1e-4 | | 0 |
+| 20 samples at ss, 1.62 V, -40 C, 10-step setting | | | 0.999 to 1.006 | | | |
 
-Every row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). The 1000-step counts lie up to 1.2 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
+Every locked row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0), and every sample at every corner and at ss with -40 C counts a photon inside WIN and none outside. At fast_cold's 1000-step setting under mismatch the counted photon lies up to 10 % above the bench's preset full step (1.0949 in one sample, 1.1004 in sample 19, which misses the own rows' 1.1), the same for a photon at either edge and at the middle; the cause was not traced. At tt the 1000-step counts lie up to 1.1 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
 
 ## Sampler window
 
 The sampler's pass-fail edges were found two ways on the extracted pixel. `python3 -m ravic.sizing.photon window` bisects the photon time at which Q stops or starts being set, to 1 ps, against the WIN edges of the same run, so that a mismatch sample is judged against its own window. `python3 -m ravic.sizing.photon sweep` counts a photon in a cycle of its own every 10 ps over 150 ps either side of each WIN edge, at the 10-step setting, and gives the counted fraction of a full step. tests/test_photon_sweep.py checks that the two agree within one step of the sweep on the schematic at tt.
 
-The bisection rows are from the layout of commit 887665f (`python3 -m ravic.sizing.photon window` on its `signoff extract`). The sweep rows are from the layout before the priming pull-down was added (the sweep committed at 80d476d), and the sweep was not run again. The pull-down adds a drain to QB and moved P's and WD's wiring by 0.6 fF and 0.1 fF, and the bisection's edges moved by 5.3 ps or less at every corner.
+The bisection rows are from the layout with the repaired sampler (`python3 -m ravic.sizing.photon window` on its `signoff extract`, run in the working tree before the commit that carries the repair). The sweep rows are from the layout before the priming pull-down and the repair (the sweep committed at 80d476d), and the sweep was not run again.
 
 | Run | Opening edge | Closing edge |
 |---|---|---|
-| bisection, tt | +6.2 ps | +17.3 ps |
-| bisection, slow_hot | +18.5 ps | -10.3 ps |
-| bisection, fast_cold | -17.9 ps | -1.5 ps |
+| bisection, tt | -20.2 ps | +26.1 ps |
+| bisection, slow_hot | -3.2 ps | +35.4 ps |
+| bisection, fast_cold | -34.9 ps | +2.1 ps |
 | sweep, tt / slow_hot / fast_cold (80d476d) | +5 / +18 / -25 ps | +25 / -12 / +5 ps |
 | sweep, 20 samples at tt (80d476d) | -15 to +15 ps | +5 to +45 ps |
-| bisection, 20 seeds at slow_hot | 19 within 60 ps, one never set | 16 within 60 ps, -65.9, -78.2 and -88.8 ps, one never set |
+| bisection, 20 seeds at slow_hot | -17.9 to +20.8 ps, all within 60 ps | +6.2 to +59.5 ps, all within 60 ps |
 
-A positive figure means photons are counted from that many ps after WIN's opening edge, or up to that many ps after its closing edge. The sweep's fraction steps from 0 to 1 within one 10 ps step at every corner and sample, so its crossing is good to 5 ps. Over the nineteen seeds at slow_hot that set Q (`python3 -m ravic.sizing.photon window --corner slow_hot --seed N`, N = 1 to 20), the opening edge lies at +28.8 ps with a sigma of 11.6 ps and the closing edge at -29.0 ps with a sigma of 30.6 ps. The budget of 60 ps with three sigma included is met at every corner and over the samples at tt, but not at slow_hot: seed 8 sets no Q for any photon, because the latch needs more overlap of the set pulse and WD than the slow devices give (design review P2). A seed's draw follows the netlist's device order, so the seeds of this table are other samples than those of the layout before, where seed 10 never set Q. The plot below has the counted fraction at each corner in colour and the 20 samples at tt in grey (doc/pixel_sweep_sky130.csv has the points).
+A positive figure means photons are counted from that many ps after WIN's opening edge, or up to that many ps after its closing edge. The sweep's fraction steps from 0 to 1 within one 10 ps step at every corner and sample, so its crossing is good to 5 ps. Over the 20 seeds at slow_hot (`python3 -m ravic.sizing.photon window --corner slow_hot --seed N`, N = 1 to 20), the opening edge lies at -0.2 ps with a sigma of 9.7 ps and the closing edge at +29.7 ps with a sigma of 12.9 ps. Every seed sets Q and lies within the budget of 60 ps, but the closing edge's mean plus three sigma, 68 ps, lies beyond it. A seed's draw follows the netlist's device order, so these seeds are other samples than those of the layouts before. The plot below has the counted fraction at each corner in colour and the 20 samples at tt in grey (doc/pixel_sweep_sky130.csv has the points).
 
 ![Counted fraction against photon arrival](pixel_sweep_sky130.svg)
 
