@@ -9,7 +9,7 @@
 .param t_edge={250p/0.8} open_rise=2.2n close_rise=2.5n open_fall=6n close_fall=7n
 
 * A photon 0.4 ns after SEG_OPEN's 50 % point. On the extracted pixel WIN opens
-* 2.36 to 2.52 ns and closes 2.67 to 2.85 ns into the cycle, so the photon is 74 ps
+* 2.34 to 2.48 ns and closes 2.67 to 2.86 ns into the cycle, so the photon is 70 ps
 * or more inside the window at every corner.
 .param t_photon=2.6n
 

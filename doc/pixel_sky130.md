@@ -45,7 +45,7 @@ The figures below are the specification's rows and the project's own on the extr
 
 The mismatch samples are drawn device by device in the netlist's order, so every change of the pixel's devices changes the sample that each seed draws. With 40 samples a sigma/mean is known to about 11 %. On the layout before the priming pull-down the two spread figures were 17.4 % and 24.5 %, and on the one between it and the sampler's repair 13.5 % and 18.7 % (the signoff run of `.ci/run` at 887665f).
 
-Beyond the rows, the studies below give these figures on the extracted pixel. Each section names its run. The readout, empty-cycle and spread studies ran on the layout before the priming pull-down was added and were not run again. The pull-down changed no wiring of INT or CASN and added 0.03 fF to INC's (Layout).
+Beyond the rows, the studies below give these figures on the extracted pixel. Each section names its run. The readout, empty-cycle and spread studies ran on the layout before the priming pull-down and the sampler's repair and were not run again. Those two changes left the wiring of INT and CASN as it was and added 0.04 fF to INC's (Layout). The sampler window's bisection is of the current layout.
 
 | Study | Figure | Criterion | Result |
 |---|---|---|---|
@@ -138,7 +138,7 @@ Until the row exists, SEG_OPEN and SEG_CLOSE come from a stand-in (benches/pixel
 
 benches/photon.sp times every photon from the 50 % crossings of SEG_OPEN and SEG_CLOSE at the ports plus the window generator's own delay at that corner (d_open to WIN's rising edge, d_close to its falling edge). Those delays are written by `python3 -m ravic.sizing.photon params` from the extracted pixel into benches/photon_params.sp, and tests/test_photon.py checks them against a fresh measurement within 1 ps. A photon 100 ps after WIN opens and 100 ps before it closes must count one full step, and one 100 ps before it opens and 100 ps after it closes none. The full step comes from a cycle in which Q is preset by an initial condition and no photon arrives, so the figure does not depend on WIN. The bench runs at the 10-step and 1000-step settings with INT near the bottom of its swing. A cycle of its own has a photon halfway between the falling edges of SEG_OPEN and SEG_CLOSE and prints return_q = 1 if WIN or Q rose before the next RST_INC.
 
-The counter bench (benches/counter.sp) and the spread bench run the whole pixel, with a photon 0.4 ns after SEG_OPEN's 50 % point in every counted cycle, at least 74 ps inside WIN at every corner. The counter bench also counts one 1000-step frame with no photon in its 16 priming cycles, for row inl_dark_priming. An earlier photon time, 0.26 ns, lay before WIN's opening edge at slow_hot once the window generator's delays had doubled after extraction, and the counter bench counted nothing there.
+The counter bench (benches/counter.sp) and the spread bench run the whole pixel, with a photon 0.4 ns after SEG_OPEN's 50 % point in every counted cycle, at least 70 ps inside WIN at every corner. The counter bench also counts one 1000-step frame with no photon in its 16 priming cycles, for row inl_dark_priming. An earlier photon time, 0.26 ns, lay before WIN's opening edge at slow_hot once the window generator's delays had doubled after extraction, and the counter bench counted nothing there.
 
 ## Photon figures
 
@@ -175,7 +175,7 @@ A positive figure means photons are counted from that many ps after WIN's openin
 
 ![Counted fraction against photon arrival](pixel_sweep_sky130.svg)
 
-A photon late in the window is sampled late at slow_hot. For one 100 ps before WIN closes, Q crosses VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down has 1.6 ns of the 1.9 ns pulse (design review P3).
+A photon late in the window is sampled late at slow_hot. On the layout before the priming pull-down and the sampler's repair, for one 100 ps before WIN closes, Q crossed VDD/2 at 3.22 ns, 0.32 ns after CNT rises, so the count pull-down had 1.6 ns of the 1.9 ns pulse (design review P3); this was not measured again.
 
 ## Readout
 
