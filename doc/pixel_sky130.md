@@ -152,9 +152,9 @@ From `signoff sim signoff/ravic_sky130.toml photon` on the layout with the repai
 | 20 samples at tt, range | 1.0002 to 1.0004 / 1.0048 to 1.0106 | the same | the same | -3.1e-7 to -2.7e-7 / -5.1e-5 to -2.2e-5 | the same | 0 |
 | 20 samples at slow_hot, range, inside and mid | 0.932 to 1.020 | | | 3.7e-6 to 1.6e-5 | | 0 |
 | 20 samples at fast_cold, range, inside and mid | 0.9999 to 1.1004 | | | 2.8e-7 to 3.1e-4 | | 0 |
-| 20 samples at ss, 1.62 V, -40 C, 10-step setting | | | 0.999 to 1.006 | | | |
+| 20 samples at ss, 1.62 V, -40 C, 10-step setting | 0.999 to 1.007 | 0.999 to 1.006 | 0.999 to 1.006 | -5.9e-5 to -7.6e-7 | -5.9e-5 to 0.997, samples 10 and 11 over 0.1 | 0 |
 
-Every locked row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0), and every sample at every corner and at ss with -40 C counts a photon inside WIN and none outside. At fast_cold's 1000-step setting under mismatch a few samples read 1.04 to 1.10 for every photon inside WIN, at either edge and at the middle alike. V_GAIN is held at tt's 1000-step calibration, and in those samples the full step at fast_cold is only 0.13 mV to 0.19 mV, where the 10 uV to 16 uV by which a counted photon moves INT more than the bench's preset cycle becomes a tenth of it. Sample 19, with a full step of 0.160 mV, reads 1.1004 and misses the own rows' 1.1; the samples with a step of 0.68 mV or more read 1.014 or less. At tt the 1000-step counts lie up to 1.1 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
+Every locked row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). Every sample at the three corners counts a photon inside WIN and none outside, and every sample at ss with -40 C counts one at WIN's middle. At ss with -40 C, which no outside row covers, samples 10 and 11 also count a photon 100 ps after WIN's nominal closing edge (0.995 and 0.997 of a step): in a run of those two samples WIN fell 44 ps and 65 ps after its nominal closing edge, because of the window generator's own mismatch, which leaves the sampler too little margin. At fast_cold's 1000-step setting under mismatch a few samples read 1.04 to 1.10 for every photon inside WIN, at either edge and at the middle alike. V_GAIN is held at tt's 1000-step calibration, and in those samples the full step at fast_cold is only 0.13 mV to 0.19 mV, where the 10 uV to 16 uV by which a counted photon moves INT more than the bench's preset cycle becomes a tenth of it. Sample 19, with a full step of 0.160 mV, reads 1.1004 and misses the own rows' 1.1; the samples with a step of 0.68 mV or more read 1.014 or less. At tt the 1000-step counts lie up to 1.1 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
 
 ## Sampler window
 
