@@ -15,7 +15,7 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 
 The range covers 10 to 1000 steps at the three corners of the datasheet. It does not at ss with 1.62 V at -40 C, where V_GAIN = 0 gives more than 10 steps, nor at ff with 1.98 V at 125 C, where no V_GAIN up to 0.405 V gives 1000.
 
-The figures below are the specification's rows and the project's own on the extracted pixel at its three corners, from `signoff sim signoff/ravic_sky130.toml counter`, `... photon` and `... spread` on the layout with the repaired sampler, run in the working tree just before the commit that carries it (their spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
+The figures below are the specification's rows and the project's own on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 0ff6a07, which carries the repaired sampler (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
 | Row | Limit | tt | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|
@@ -27,13 +27,13 @@ The figures below are the specification's rows and the project's own on the extr
 | headroom_mtx / headroom_cas, 10 steps | at least 4 U_T | | 4.42 / 9.20 | | met |
 | headroom_mtx_fine, 1000 steps | at least 4 U_T | | 4.16 | | met |
 | headroom_cas_fine, 1000 steps | at least 4 U_T | | 2.82 | | missed, out of reach (three attempts in doc/attempts) |
-| photon_open_inside | 0.9 to 1.1 | 1.0001 / 1.0084 | 1.0006 / 1.0056 | 1.0000 / 1.0085 | met |
-| photon_close_inside | 0.9 to 1.1 | 1.0002 / 1.0083 | 1.0004 / 0.9864 | 1.0001 / 1.0085 | met |
-| photon_open_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.5e-6 / 1.0e-5 | 3.0e-7 / 3.9e-5 | met |
-| photon_close_outside | -0.1 to 0.1 | -2.9e-7 / -3.7e-5 | 4.5e-6 / 1.0e-5 | 3.0e-7 / 3.9e-5 | met |
-| photon rows, 20 mismatch samples at tt | as above | inside 1.0002 to 1.0106, outside -5.1e-5 to -2.7e-7 | | | met |
-| photon outside rows, 20 samples at slow_hot and fast_cold (own rows) | -0.1 to 0.1 | | 3.7e-6 to 1.6e-5 | 2.8e-7 to 3.1e-4 | met |
-| photon inside and mid-window rows, 20 samples at slow_hot and fast_cold (own rows) | 0.9 to 1.1 | | 0.932 to 1.020 | 0.9999 to 1.1004 | missed in fast_cold sample 19 at 1000 steps, open in signoff/pending |
+| photon_open_inside | 0.9 to 1.1 | 1.0001 / 1.0086 | 1.0006 / 1.0064 | 1.0000 / 1.0088 | met |
+| photon_close_inside | 0.9 to 1.1 | 1.0002 / 1.0086 | 1.0004 / 0.9873 | 1.0001 / 1.0088 | met |
+| photon_open_outside | -0.1 to 0.1 | -2.9e-7 / -3.8e-5 | 4.5e-6 / 1.1e-5 | 3.0e-7 / 4.1e-5 | met |
+| photon_close_outside | -0.1 to 0.1 | -2.9e-7 / -3.8e-5 | 4.5e-6 / 1.1e-5 | 3.0e-7 / 4.1e-5 | met |
+| photon rows, 20 mismatch samples at tt | as above | inside 1.0001 to 1.0120, outside -5.2e-5 to -2.7e-7 | | | met |
+| photon outside rows, 20 samples at slow_hot and fast_cold (own rows) | -0.1 to 0.1 | | 3.7e-6 to 1.6e-5 | 2.8e-7 to 3.2e-4 | met |
+| photon inside and mid-window rows, 20 samples at slow_hot and fast_cold (own rows) | 0.9 to 1.1 | | 0.933 to 1.022 | 0.9999 to 1.1042 | missed in fast_cold samples 9 and 19 at 1000 steps, open in signoff/pending |
 | photon_mid_mc_slow_cold, 20 samples at ss, 1.62 V and -40 C, 10-step setting (own row) | 0.9 to 1.1 | | 0.999 to 1.006 at -40 C | | met |
 | photon_return | 0 | 0 | 0 | 0 | met |
 | pixel_width / pixel_height | at most 25 um | 22.56 / 23.61 | | | met |
@@ -142,19 +142,19 @@ The counter bench (benches/counter.sp) and the spread bench run the whole pixel,
 
 ## Photon figures
 
-From `signoff sim signoff/ravic_sky130.toml photon` on the layout with the repaired sampler (the run of the datasheet's table), on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down. mid_inside is a photon at the middle of WIN.
+From the `signoff run` of the datasheet's table (`.ci/run` at 0ff6a07), on the extracted pixel. Each figure is the counted step over a full step; the first value is at the 10-step setting and the second at the 1000-step setting, with INT at 0.95 of the swing down. mid_inside is a photon at the middle of WIN.
 
 | Run | open_inside | close_inside | mid_inside | open_outside | close_outside | return_q |
 |---|---|---|---|---|---|---|
-| tt | 1.0001 / 1.0084 | 1.0002 / 1.0083 | 1.0002 / 1.0084 | -2.9e-7 / -3.7e-5 | -2.9e-7 / -3.7e-5 | 0 |
-| slow_hot | 1.0006 / 1.0056 | 1.0004 / 0.9864 | 1.0005 / 0.9990 | 4.5e-6 / 1.0e-5 | 4.5e-6 / 1.0e-5 | 0 |
-| fast_cold | 1.0000 / 1.0085 | 1.0001 / 1.0085 | 1.0000 / 1.0085 | 3.0e-7 / 3.9e-5 | 3.0e-7 / 3.9e-5 | 0 |
-| 20 samples at tt, range | 1.0002 to 1.0004 / 1.0048 to 1.0106 | the same | the same | -3.1e-7 to -2.7e-7 / -5.1e-5 to -2.2e-5 | the same | 0 |
-| 20 samples at slow_hot, range, inside and mid | 0.932 to 1.020 | | | 3.7e-6 to 1.6e-5 | | 0 |
-| 20 samples at fast_cold, range, inside and mid | 0.9999 to 1.1004 | | | 2.8e-7 to 3.1e-4 | | 0 |
+| tt | 1.0001 / 1.0086 | 1.0002 / 1.0086 | 1.0002 / 1.0086 | -2.9e-7 / -3.8e-5 | -2.9e-7 / -3.8e-5 | 0 |
+| slow_hot | 1.0006 / 1.0064 | 1.0004 / 0.9873 | 1.0005 / 0.9998 | 4.5e-6 / 1.1e-5 | 4.5e-6 / 1.1e-5 | 0 |
+| fast_cold | 1.0000 / 1.0088 | 1.0001 / 1.0088 | 1.0000 / 1.0088 | 3.0e-7 / 4.1e-5 | 3.0e-7 / 4.1e-5 | 0 |
+| 20 samples at tt, range | 1.0002 to 1.0004 / 1.0049 to 1.0120 | the same | 1.0001 to 1.0120 | -3.1e-7 to -2.7e-7 / -5.2e-5 to -2.3e-5 | the same | 0 |
+| 20 samples at slow_hot, range, inside and mid | 0.933 to 1.022 | | | 3.7e-6 to 1.6e-5 | | 0 |
+| 20 samples at fast_cold, range, inside and mid | 0.9999 to 1.1042 | | | 2.8e-7 to 3.2e-4 | | 0 |
 | 20 samples at ss, 1.62 V, -40 C, 10-step setting | 0.999 to 1.007 | 0.999 to 1.006 | 0.999 to 1.006 | -5.9e-5 to -7.6e-7 | -5.9e-5 to 0.997, samples 10 and 11 over 0.1 | 0 |
 
-Every locked row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). Every sample at the three corners counts a photon inside WIN and none outside, and every sample at ss with -40 C counts one at WIN's middle. At ss with -40 C, which no outside row covers, samples 10 and 11 also count a photon 100 ps after WIN's nominal closing edge (0.995 and 0.997 of a step): in a run of those two samples WIN fell 44 ps and 65 ps after its nominal closing edge, because of the window generator's own mismatch, which leaves the sampler too little margin. At fast_cold's 1000-step setting under mismatch a few samples read 1.04 to 1.10 for every photon inside WIN, at either edge and at the middle alike. V_GAIN is held at tt's 1000-step calibration, and in those samples the full step at fast_cold is only 0.13 mV to 0.19 mV, where the 10 uV to 16 uV by which a counted photon moves INT more than the bench's preset cycle becomes a tenth of it. Sample 19, with a full step of 0.160 mV, reads 1.1004 and misses the own rows' 1.1; the samples with a step of 0.68 mV or more read 1.014 or less. At tt the 1000-step counts lie up to 1.1 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
+Every locked row holds (0.9 to 1.1 inside, -0.1 to 0.1 outside, return_q 0). Every sample at the three corners counts a photon inside WIN and none outside, and every sample at ss with -40 C counts one at WIN's middle. At ss with -40 C, which no outside row covers, samples 10 and 11 also count a photon 100 ps after WIN's nominal closing edge (0.995 and 0.997 of a step): in a run of those two samples WIN fell 44 ps and 65 ps after its nominal closing edge, because of the window generator's own mismatch, which leaves the sampler too little margin. At fast_cold's 1000-step setting under mismatch six samples read 1.04 to 1.104 for every photon inside WIN, at either edge and at the middle alike. V_GAIN is held at tt's 1000-step calibration, and in those samples the full step at fast_cold is only 0.12 mV to 0.18 mV, where the 10 uV to 16 uV by which a counted photon moves INT more than the bench's preset cycle becomes a tenth of it. Samples 9 and 19, with full steps of 0.136 mV and 0.153 mV, read 1.1002 and 1.1042 and miss the own rows' 1.1; the samples with a step of 0.63 mV or more read 1.025 or less. At tt the 1000-step counts lie up to 1.2 % above the full step. Q's edges kick CASN by about 150 mV on the extracted pixel (design review P4), and a cycle with Q preset has no rising edge of Q, so the bench runs the preset cycle from INT and CASN matched to the first inside case 4.7 ns into its cycle, after CNT has pulled INC down; the cause of the remaining difference was not traced. The slow_hot close_inside case is sampled late (P3).
 
 ## Sampler window
 
@@ -288,7 +288,7 @@ Core-seconds of one run on one core, user plus system time, with other jobs on t
 
 | Bench | Runs per `signoff run` | Core-seconds per run | Command |
 |---|---|---|---|
-| photon, extracted pixel | 3 corners and 20 samples, and 3 in the close_shorted_to_open fault | 24 | `signoff sim signoff/ravic_sky130.toml photon --corner tt --samples 0 -j 1` |
+| photon, extracted pixel | 3 corners, 20 samples at tt, 20 each at slow_hot, fast_cold and ss with -40 C, and 3 in the close_shorted_to_open fault | 24 with four photons a setting, before the mid-window photon added a cycle (not measured since) | `signoff sim signoff/ravic_sky130.toml photon --corner tt --samples 0 -j 1` |
 | counter, extracted pixel | 3 corners, and 3 in the c_int_halved fault | 1025 at tt, with seven other ngspice runs on the machine (752 before the dark-primed frame's 96 cycles were added, with fewer) | `python3 -m ravic.sizing.spread params --netlist build/extracted/gated_counter_pixel.spice` (the short form at tt) |
 | spread, extracted pixel | 40 samples at tt | 56 | `signoff sim signoff/ravic_sky130.toml spread --samples 2 -j 1` (111 core-seconds for two) |
 | photon sweep study | not in signoff | about 120 a corner or sample | `python3 -m ravic.sizing.photon sweep` |
