@@ -213,6 +213,11 @@ The gate logic was sized on the schematic and then again on the extracted pixel 
      - high
      - Wider WIN gate and second inverters; keeper NMOS at minimum length.
      - Rows photon_*_mc_corners, photon_mid_mc_slow_cold.
+   * - P11
+     - At slow_hot the count pull-down is unsettled when CNT ends; with V_GAIN fed through 1 kOhm a 1000-step frame misses the inl row.
+     - medium
+     - Both datasheets require a source of 100 Ohm or less.
+     - None; benches drive V_GAIN ideally.
 
 Second review: the plan after the counter was built
 ---------------------------------------------------

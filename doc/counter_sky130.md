@@ -31,6 +31,8 @@ The range covers 10 to 1000 steps at the three corners of the datasheet. It does
 
 The bias levels are V_TX = 0.915 V and V_CAS = 1.07 V (sizing/sky130.toml, [counter_bench]). CAS replaces the DC cascode bias V_CAS of the first counter, so the row carries one more pulsed line and no cascode bias.
 
+V_GAIN must come from a source of 100 Ohm or less. At slow_hot the count pull-down has not settled when CNT ends, so the fine step follows V_GAIN's source, and through 1 kOhm a 1000-step frame misses the inl row.
+
 ### One cycle
 
 | Phase | Signal (50 % points, benches/counter_cycle.sp) | Time in the 10 ns cycle |

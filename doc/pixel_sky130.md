@@ -15,6 +15,8 @@ The pixel `gated_counter_pixel` counts the photons that reach its SPAD inside a 
 
 The range covers 10 to 1000 steps at the three corners of the datasheet. It does not at ss with 1.62 V at -40 C, where V_GAIN = 0 gives more than 10 steps, nor at ff with 1.98 V at 125 C, where no V_GAIN up to 0.405 V gives 1000.
 
+V_GAIN must come from a source of 100 Ohm or less. At slow_hot the count pull-down has not settled when CNT ends, so the fine step follows V_GAIN's source, and through 1 kOhm a 1000-step frame misses the inl row.
+
 The figures below are the specification's rows and the project's own on the extracted pixel at its three corners, from the `signoff run signoff/ravic_sky130.toml` of `.ci/run` on a clean clone at commit 0ff6a07, which carries the repaired sampler (its spec/table.md and spec/values.csv). A figure of two values is at the 10-step and the 1000-step setting.
 
 | Row | Limit | tt | slow_hot | fast_cold | Status |
